@@ -1,0 +1,50 @@
+# woodstack
+
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+SHELL = /bin/bash
+.SHELLFLAGS = -o pipefail -c
+CONFIG = signoff/woodstack.toml
+TYP = build/signoff/woodstack.sim.enc/spec/enc/tt_cf_1_k_8
+
+CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
+
+.PHONY: netlist schem corners test layout model sweep clean
+.DELETE_ON_ERROR:
+
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+# xschem can exit 1 without a netlist when ~/.xschem is missing, and it exits 0
+# when a symbol is missing, so the output is checked as well.
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(HOME)/.xschem $(@D)
+	@rm -f $@
+	$(XSCHEM) -o $(@D) $< </dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; exit 1; }
+
+# typical pulse and noise of the whole channel, k = 8, CF = 1 pF
+schem: netlist
+	signoff sim $(CONFIG) pulse --corner tt
+	signoff sim $(CONFIG) enc --corner tt --samples 0
+	@mkdir -p runs/typ
+	cp $(TYP)/noise.raw $(TYP)/run.sp $(TYP)/run.log runs/typ/
+	python3 -m woodstack.enc runs/typ/noise.raw
+	python3 -m woodstack.enc runs/typ/noise.raw --peak 1u
+
+# every row at every corner, with the fixed-seed mismatch run
+corners: netlist
+	@mkdir -p runs
+	signoff run $(CONFIG) --only spec -v | tee runs/corners.log
+	cp build/signoff/woodstack/spec/table.md build/signoff/woodstack/spec/values.csv runs/
+
+test: netlist
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+layout model sweep:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+clean:
+	rm -rf build runs

@@ -1,0 +1,41 @@
+* loop: CSA loop phase margin with the shaper attached, Tian's method
+.param k=8 cf=8 charge=0
+.include spice/slice_array.spice
+.include spice/csa.spice
+.include spice/shaper.spice
+.include fixture.inc
+
+* channel with the CSA loop broken between the slice outputs (a) and the feedback node (x)
+xbias iref vbp vcg vcn vbn ibo ibb ibr vref vdd 0 bias
+xarray in a vbp vcg vcn vbn en0 en1 en2 en3 en4 en5 en6 en7 vdd 0 slice_array
+vinj a x dc 0 ac 1
+iinj 0 x dc 0 ac 0
+xfbank in x cf0 cf1 cf2 vdd 0 fbank
+xrfb in x ibr vbn vdd 0 rfb
+xshaper x rc ibo vref vdd 0 shaper
+xbuffer rc out ibb vdd 0 buffer
+
+.control
+set num_threads=1
+op
+
+* voltage injection, then current injection
+ac dec 40 1k 3g
+let v1 = v(x)
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 1k 3g
+let i2 = i(vinj)
+
+* return ratio from the two injections
+let tv = -(ac1.v1 + 1)/ac1.v1
+let ti = -i2/(i2 + 1)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let magnitude = abs(loop)
+let phase = 180/pi*cph(loop)
+meas ac crossover when magnitude=1 fall=last
+meas ac phase_at find phase when magnitude=1 fall=last
+let pm_deg = 180 + phase_at
+print pm_deg crossover
+.endc
+.end

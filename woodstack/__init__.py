@@ -1,0 +1,1 @@
+"""Woodstack charge-sensitive amplifier channel."""
