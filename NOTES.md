@@ -1,0 +1,209 @@
+# Design notes
+
+These notes record the choices behind the port of the slice-based CSA of
+Slice-Based Analog Design (Walker, Ochoa-Ricoux and Abusleme, Section V) to
+SG13G2 at 1.2 V, and every design failure met on the way. Figures name the
+bench that made them. All of them come from the schematic with estimated wire
+loads, because the slice array is not drawn yet.
+
+## Channel as built
+
+| Block | Kind | Ports | Content |
+|---|---|---|---|
+| slice | xschem | in out vbp vcg vcn vbn en vdd vss | MI with its cascode MCI, degenerated PMOS source MF, PMOS cascode MCF, long sink ML, power switches in the MF and ML sources |
+| slice_array | SPICE | in out vbp vcg vcn vbn en0..en7 vdd vss | eight slices placed centre out, estimated trunk loads |
+| fbank | xschem | in out cf0 cf1 cf2 vdd vss | 1 pF fixed, switched groups of 1, 2 and 4 pF |
+| rfb | xschem | in out ib vbn vdd vss | ten-device NMOS chain with its source on in, gate replica, 90 mV level shift |
+| csa | SPICE | in out vbp vcg vcn vbn ibr en0..en7 cf0..cf2 vdd vss | slice_array, fbank, rfb |
+| ota | xschem | inp inn out ib vdd vss | Miller two-stage OTA, class-AB sink, nulling resistor |
+| shaper_net | xschem | csa sum ota rc vss | C1 35 pF, R2 81 kOhm, C2 27.3 pF, R3 4.7 kOhm, C3 48 pF |
+| shaper | SPICE | csa rc ib vref vdd vss | ota and shaper_net |
+| buffer | xschem | in out ib vdd vss | NMOS follower, filtered sink, R4 4.6 kOhm into Cout 40 pF |
+| bias | xschem | iref vbp vcg vcn vbn ibo ibb ibr vref vdd vss | reference mirrors, four filtered slice gate lines, current outputs, vref |
+| woodstack | SPICE | in out iref en0..en7 cf0..cf2 vdd vss | the channel |
+
+The schematics were first typed out from first-cut SPICE netlists by a one-off
+conversion step, which is not kept, and they are the source of the cells since.
+
+### Departures from the plan
+
+The plan gave each slice its own bias mirror from a current `ib` with every
+bias gate RC-filtered at the slice. That filter cannot be built here. A resistor
+filter at the MF gate must have R C^2 of about 1e-14 s F to keep its own noise
+below MF's, which asks for about 100 MOhm with 10 pF in every slice, and the
+thin-oxide MF gate leaks 165 pA at tt (476 pA at fast_hot), so such a resistor
+would move the gate by tens of millivolts. The gate lines of MF, MCF, MCI and ML
+are therefore shared by the eight slices and filtered once in the bias block,
+with 6 to 14 MOhm of rhigh and 15 to 66 pF of cap_cmim each. Noise on a shared
+line adds in phase over the slices, which the filters allow for. A slice turns
+off through PMOS and NMOS switches in the sources of MF and ML, so no switch
+sits in the signal path.
+
+MI's drain would sit near 0.95 V under the plain folded cascode. At fast_hot its
+gate-drain tunnelling then reached 300 pA per slice, 2.4 nA in all, and the shot
+noise of that current alone was near 150 e-. A cascode MCI on MI holds the drain
+0.15 V above the gate and cuts the tunnelling to 2 pA per slice.
+
+The CSA baseline follows MI's VGS, 0.16 V at fast_hot, where ML cannot stay
+saturated. rfb carries a 90 mV level shift (rsil with a 10 uA sink from the ML
+line), so the baseline sits that much above in. rsil's process and temperature
+shifts cancel at the locked corners (0.86 x 1.18 at fast_hot, 1.14 x 0.85 at
+slow_cold), so the shift holds within 3% there.
+
+## Supply and output swing
+
+Levels from the `levels` bench (3.2 pC at CF = 8 pF, k = 8), schematic:
+
+| Node | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| in at rest | 0.254 | 0.336 | 0.162 | MI's VGS |
+| csa at rest | 0.340 | 0.429 | 0.185 | ML saturated |
+| csa at full scale | 0.736 | 0.790 | 0.623 | fold minus MCF's Vdsat |
+| fold | 0.962 | 0.933 | 0.986 | vdd minus rs drop minus MF's Vdsat |
+| OTA output at rest / lowest | 0.931 / 0.431 | 0.856 / 0.401 | 1.008 / 0.466 | at least 0.15 V |
+| rc at rest / lowest | 0.931 / 0.502 | 0.856 / 0.502 | 1.008 / 0.582 | follower VGS + 0.1 V |
+| out at rest / lowest | 0.664 / 0.347 | 0.529 / 0.237 | 0.807 / 0.461 | at least 0.1 V |
+
+Saturation margins of slice 0 at rest, VDS minus Vdsat in mV, same bench:
+
+| Device | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| MI | 284 | 368 | 197 |
+| MCI | 443 | 366 | 513 |
+| MF | 35 | 19 | 59 |
+| MCF | 498 | 396 | 657 |
+| ML | 191 | 301 | 10 |
+
+MF at slow_cold and ML at fast_hot are the weak points. ML's margin at
+fast_hot is small only at CF = 8 pF, where the on feedback-bank switches leak
+1.2 to 1.7 nA into in and rfb, running in reverse, pulls the baseline 65 mV
+down. The CSA output keeps 0.14 V of MCF headroom at full scale at slow_cold.
+
+vref is set 0.22 V below vdd by rppd from the reference current, so the OTA's
+input pair keeps its headroom at 1.14 V and the first RC node keeps the buffer
+in range at full scale with cap_cmim 10% low (row `linearity_lowcap`, 0.141% FS
+at slow_cold).
+
+## cap_cmim feedback
+
+The feedback bank uses 1 pF units (25.75 um square, 1.00 pF with the edge term)
+with the top plate toward in, because the bottom plate carries the larger
+parasitic and out is the low-impedance node. A group's switched plate goes to in
+when its bit is high and to out when low. The in-side switches are NMOS with
+an on-resistance of 140, 280 and 560 Ohm for the 4, 2 and 1 pF groups at tt, so
+R x C is 0.56 ns per group. That is above the 0.2 ns that the plan asked for,
+and the loop rows pass with it. Wider switches would leak more into in.
+
+Thin-oxide gate current makes the on switches leak 1.2 to 1.7 nA at fast_hot
+with CF = 8 pF. rfb carries it in reverse, where it conducts like a diode, so
+the operating point holds, but the CSA baseline drops by 65 mV and gain_change
+reaches 1.86% there against 2%.
+
+## Thin-oxide flicker noise and gate leakage
+
+MI (200 um by 0.5 um per slice, 5 um fingers) runs at gm/ID 24.6 at tt. Its
+flicker corner, where the flicker current noise equals the thermal one, is
+316 kHz at tt, 349 kHz at slow_cold and 271 kHz at fast_hot (from the model's
+sfl and sid at the operating point of the `levels` bench). MF's corner is 367
+kHz at tt. Flicker noise therefore dominates both devices over the shaper band.
+
+The gate current of the eight MI devices is the other limit. rfb must carry the
+net leakage out of in, which is largest at k = 1, when seven off slices hold
+VGS = VGD = VGS(MI) across their whole gate: 117 pA at tt, 46 pA at slow_cold
+and 347 pA at fast_hot (52, 25 and 9 pA at k = 8). The chain's current grows
+about tenfold from slow_cold to fast_hot, so sizing it for slow_cold at k = 1
+leaves it at about 500 pA at fast_hot, and its shot noise is then the largest
+single term of the ENC there.
+
+## Per-slice parasitics
+
+Until the array is drawn, slice_array carries 25 fF per slice on each of the in
+and out trunks and 2 fF of in to out coupling per slice (200 fF, 200 fF and
+16 fF in all). The coupling adds to CF and so to the charge gain at CF = 1 pF.
+Each slice also hangs MI's gate (about 0.3 pF at rest) on in whether it is on or
+off.
+
+## Noise at k = 8, CF = 1 pF, tt
+
+From `make schem` (the `enc` bench at tt, then
+`python -m woodstack.breakdown runs/typ/noise.raw --group`): 218.9 e- rms of
+output noise over the peak per electron, schematic. The eight slices are added
+up, and so are the ten devices of the rfb chain.
+
+| Device | Block | e- rms | Share |
+|---|---|---|---|
+| xs*.xmi | input devices | 98.5 | 20.3% |
+| xrfb.xr* | feedback chain | 93.0 | 18.1% |
+| xnet.xr2 | shaper R2 | 84.1 | 14.8% |
+| xbuffer.xr4 | buffer R4 | 75.3 | 11.8% |
+| xs*.xmf | folding sources | 72.5 | 11.0% |
+| xnet.xr3 | shaper R3 | 47.5 | 4.7% |
+| xota.xm4, xm3 | OTA load | 40.1, 37.9 | 6.4% |
+| xs*.xrs | MF degeneration | 34.6 | 2.5% |
+| xota.xm1, xm2 | OTA input pair | 27.3, 27.2 | 3.1% |
+| xs*.xml | output sinks | 27.1 | 1.5% |
+| xs*.xmsp | MF power switches | 20.1 | 0.8% |
+| xbias.xrfn | ML line filter resistor | 16.4 | 0.6% |
+| xbias.xrfr | vref filter resistor | 15.9 | 0.5% |
+| xbias.xrfp | MF line filter resistor | 15.3 | 0.5% |
+| xbias.xmn4, xmn0 | vref current source and reference | 12.5, 12.4 | 0.6% |
+| xbias.xrfc, xrfcn | MCF and MCI line filters | 11.3, 11.1 | 0.5% |
+| buffer follower and sink filter | | 10.7 to 11.6 | 0.7% |
+| all others | | 19 | 0.8% |
+
+## ENC at fast_hot
+
+The row misses at fast_hot. The attempts so far, each a full sign-off run:
+
+| Attempt | Change | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 1 | first integration, rfb at 0.7 uA of bias | 222.5 | 185.4 | 277.9 |
+| 2 | rfb bias 0.53 uA, MF and vref line filters from 44 and 59 pF to 66 and 88 pF | 218.5 | 183.4 | 271.8 |
+
+At fast_hot the chain gives about 120 e-, MI 119, MF 99, R2 89 and R4 80.
+
+## Design failures
+
+Each entry gives the failure, its cause and the fix.
+
+1. Per-slice RC bias filters could not be sized. Resistor noise needs R C^2 near
+   1e-14 s F, and the thin-oxide gates behind the resistor leak. Fixed with
+   shared gate lines filtered in the bias block.
+2. The CSA's open-loop gain was about 80 and its step crept for 2 us. ML sat
+   near the triode edge, and out coupled into the lightly filtered vcg and vbn
+   lines through MCF and ML. Fixed with a longer ML, the level shift in rfb and
+   15 to 22 pF on those lines.
+3. Gate-drain tunnelling of MI reached 2.4 nA at fast_hot. Fixed with the
+   cascode MCI.
+4. ML ran in triode at fast_hot, where the CSA baseline followed MI's VGS of
+   0.16 V. Fixed with the 90 mV level shift in rfb.
+5. MF and MCF ran out of headroom at slow_cold at full scale. Fixed with a
+   45 mV degeneration drop, a wider MCF and a cascode gate line that follows
+   vdd.
+6. The MCI gate line gave 70 e-, because its noise reaches the fold through
+   MI's output resistance. Fixed with 29 pF and 5.4 MOhm on that line.
+7. vref gave 110 e-, because its noise passes the OTA at a gain near one below
+   the CR corner and the 1 kHz edge of the noise band is low. Fixed with an
+   88 pF filter near 180 Hz.
+8. At k = 1 the CSA output railed up at tt with the rfb current at 70 pA,
+   because the off slices draw 117 pA out of in. Fixed by raising the rfb
+   bias, at the price of its noise.
+9. The `pulse` bench lost its peaking time at one run, because `when
+   v(out)=low` found no crossing at the minimum itself. Fixed with `min_at`.
+10. In the shaper chain: mirror currents were 25 to 40% off at L = 1 um (fixed
+    with L = 2 um), the OTA input pair ran in triode at slow_cold (fixed with
+    wide weak-inversion loads), the OTA had 44 degrees of phase margin with a
+    zero source resistance (fixed with 10.8 pF and a 1.4 kOhm nulling
+    resistor), the buffer sink gate gave 55 e- (fixed with a filter near
+    150 Hz and degeneration), an NMOS triode resistor in the class-AB bias gave
+    12 e- (replaced by a PMOS near threshold), the follower sink had 0.03 V of
+    margin at slow_cold (fixed with a 1200 um follower), and the CR/RC ratio was
+    10.2 (fixed with R2 at 81 kOhm).
+11. The feedback-bank switches leak into in at fast_hot with CF = 8 pF, which
+    thins ML's margin. Not fixed yet.
+
+## Not run yet
+
+The crossings of the specification's ranges, the pulse rate limit, full-scale
+recovery, power-up settling and the settling after an `en` change are not run
+yet. They are listed in `signoff/pending`.

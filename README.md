@@ -1,0 +1,108 @@
+# woodstack
+
+woodstack is a configurable charge-sensitive amplifier channel for silicon
+detector readout on IHP SG13G2 at 1.2 V. A negative charge on the detector node
+is integrated by a charge-sensitive amplifier (CSA), shaped by a CR-(RC)^2
+filter to a 1 us peaking time and buffered to the output pin. The CSA gain stage
+is built from eight identical NMOS-input folded-cascode slices in parallel, and
+`en[7:0]` selects how many of them (k) run, so you trade power for noise. The
+feedback capacitance CF is (1 + `cf[2:0]`) pF. All MOS devices are sg13_lv.
+
+```
+             +--------- fbank, CF = 1..8 pF ---------+
+             +--------- rfb, NMOS chain -------------+
+             |                                       |
+ in ---+-----+---[ slice 0 ]--+                      |
+       |     +---[ slice 1 ]--+----- csa ------------+
+  CD   |     :      ...       |
+ 10 pF |     +---[ slice 7 ]--+---> C1 -> OTA with R2 || C2 -> R3 C3 -> buffer -> R4 -> out
+       |                                                                          |
+      vss                                                                   Cout + load
+ bias: iref -> filtered gate lines of the slices, OTA, buffer and rfb currents, vref
+```
+
+The output pulse is negative-going from a baseline near 0.66 V. Full scale is
+0.4 V at the CSA output at nominal CF, that is 3.2 pC at 8 pF and 0.4 pC at 1 pF.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| in | input | detector node, at the VGS of the input devices (0.16 to 0.34 V) |
+| out | output | shaped pulse through R4; the load (10 pF and 1 MOhm to vss) is part of the last pole |
+| iref | input | 10 uA reference current sunk by the channel |
+| en[7:0] | input | slice enables, 1.2 V CMOS, k = number of ones; all low powers the CSA down |
+| cf[2:0] | input | CF = (1 + cf) pF |
+| vdd, vss | supply | 1.14 to 1.26 V, -20 to 85 C |
+
+`en` and `cf` are static settings. Change them only while the channel is idle.
+
+## Results
+
+Every figure below is from the schematic (the slice array is not drawn yet), at
+the corner named, from the sign-off run `signoff run signoff/woodstack.toml`
+(its table is build/signoff/woodstack/spec/table.md). The corners are tt
+(1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, resistors and capacitors wcs) and
+fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs).
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| ENC, k = 8, CF = 1 pF (e- rms) | at most 250 | 218.5 | 183.4 | 271.8 | missed at fast_hot, pending |
+| ENC at k = 1 over k = 8 | at least 1.6 | 1.87 | | | met |
+| CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 64.9 | 56.9 | 72.9 | met (worst k = 8) |
+| Charge gain change, k = 1 against 8, CF = 8 pF (%) | at most 2 | 0.81 | 0.87 | 1.86 | met |
+| Shaped peak nonlinearity, 0 to 3.2 pC, CF = 8 pF (% FS) | at most 1 | 0.073 | 0.066 | 0.127 | met |
+| Same with cap_cmim 10% low (% FS) | at most 1 | | 0.141 | | met |
+| Power, k = 8 (mW) | at most 2.6 | 1.83 | | | met |
+| Peaking time (us) | 0.9 to 1.1 tt, 0.75 to 1.3 | 0.987 | 1.042 | 0.923 | met |
+| Output peak over Q/CF | 0.6 to 1.6 tt, 0.45 to 2.0 | 0.742 | 0.689 | 0.796 | met |
+| Shaper OTA phase margin, k and CF at 1 and 8 (deg) | at least 55 | 66.7 | 66.5 | 68.5 | met (worst k = 1, CF = 1 pF) |
+| ENC at tt, stretch (e- rms) | at most 150 | 218.5 | | | missed |
+| ENC mismatch spread, 30 samples, stretch | at most 0.05 | 0.011 | | | met |
+| Model ENC against transistors (%) | at most 15 | | | | model not built, pending |
+
+Open items, with their reasons, are listed in `signoff/pending`, which CI
+prints. Design notes, the level table and the noise breakdown are in NOTES.md,
+and the review of the plan is in doc/design_review.rst.
+
+## Setting up
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem and Python 3
+with the packages in `requirements.txt`, and the sign-off command `signoff`.
+Only a run whose last line reads SIGNOFF PASS is signed off. While items are
+pending, a clean run ends in SIGNOFF OPEN.
+
+    python3 -m pip install -r requirements.txt
+    make schem    # netlist the schematics, typical pulse and noise into runs/typ/
+    make test     # pytest, then signoff run on signoff/woodstack.toml
+
+`make corners` runs every row with the mismatch samples and copies the table
+to runs/. `make layout`, `make model` and `make sweep` are not built yet and
+stop with an error.
+
+## Measuring ENC
+
+    python -m woodstack.enc runs/typ/noise.raw --peak 1u
+    python -m woodstack.breakdown runs/typ/noise.raw --group
+
+With `--peak T`, `woodstack.enc` weighs the input-referred current noise of a
+`.noise` run with an ideal CR-(RC)^2 of equal time constants peaking at T.
+Without it, the file must also hold a transient plot with `v(out)` and the
+injected `charge`, and the ENC is the output noise over the peak per electron,
+which is how the `enc` bench measures it. `woodstack.breakdown` gives each
+device's share. Both read ngspice raw files, binary or ASCII, with a reader of
+their own (`woodstack/rawfile.py`): spicelib 1.6.4 reads good files correctly
+but accepts damaged ones silently (a lowered point count, a cut plot, trailing
+data), and a damaged file must stop the measurement.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | leaf cells as xschem schematics and symbols |
+| spice | slice_array, csa, shaper and woodstack as SPICE subcircuits |
+| benches | ngspice testbenches, one for each figure of the specification |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| woodstack | ENC measurement and noise breakdown |
+| tests | pytest cases, their input decks and the planted fault |
+| doc | design review |
