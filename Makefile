@@ -10,7 +10,7 @@ TYP = build/signoff/woodstack.sim.enc/spec/enc/tt_cf_1_k_8
 
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: netlist schem corners test layout model sweep clean
+.PHONY: netlist schem plots corners test layout model sweep clean
 .DELETE_ON_ERROR:
 
 netlist: $(CELLS:%=build/netlist/%.spice)
@@ -32,6 +32,10 @@ schem: netlist
 	cp $(TYP)/noise.raw $(TYP)/run.sp $(TYP)/run.log runs/typ/
 	python3 -m woodstack.enc runs/typ/noise.raw
 	python3 -m woodstack.enc runs/typ/noise.raw --peak 1u
+
+# datasheet plots from the typical run, needs matplotlib
+plots: schem
+	python3 doc/plots.py
 
 # every row at every corner, with the fixed-seed mismatch run
 corners: netlist

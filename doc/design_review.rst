@@ -1,9 +1,10 @@
 Design review
 =============
 
-The channel plan was reviewed before any design work by reviewers who had only
-the specification, the plan and the locked limits, and who worked cases by hand.
-A second reading of the plan added case S1. The table keeps each failing case,
+The channel architecture (woodstack architecture) was reviewed before any design
+work by reviewers who had only the specification, the architecture and the
+locked limits, and who worked cases by hand. A second reading of the
+architecture added case S1. The table keeps each failing case,
 what was done about it and the run that covers it. Runs marked *not yet run*
 belong to the next step of the work and are listed in ``signoff/pending``.
 

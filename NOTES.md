@@ -25,9 +25,9 @@ loads, because the slice array is not drawn yet.
 The schematics were first typed out from first-cut SPICE netlists by a one-off
 conversion step, which is not kept, and they are the source of the cells since.
 
-### Departures from the plan
+### Departures from the architecture
 
-The plan gave each slice its own bias mirror from a current `ib` with every
+The woodstack architecture (Blocks) gave each slice its own bias mirror from a current `ib` with every
 bias gate RC-filtered at the slice. That filter cannot be built here. A resistor
 filter at the MF gate must have R C^2 of about 1e-14 s F to keep its own noise
 below MF's, which asks for about 100 MOhm with 10 pF in every slice, and the
@@ -82,7 +82,10 @@ down. The CSA output keeps 0.14 V of MCF headroom at full scale at slow_cold.
 vref is set 0.22 V below vdd by rppd from the reference current, so the OTA's
 input pair keeps its headroom at 1.14 V and the first RC node keeps the buffer
 in range at full scale with cap_cmim 10% low (row `linearity_lowcap`, 0.141% FS
-at slow_cold).
+at slow_cold). In that case (`levels` at slow_cold with `--at scale=1.2222`) the
+CSA output reaches 0.870 V, 63 mV below the fold, so MCF leaves saturation at
+the top of the pulse, rc falls to 0.423 V and out to 0.173 V, and the shaped
+peak stays linear.
 
 ## cap_cmim feedback
 
@@ -91,7 +94,7 @@ with the top plate toward in, because the bottom plate carries the larger
 parasitic and out is the low-impedance node. A group's switched plate goes to in
 when its bit is high and to out when low. The in-side switches are NMOS with
 an on-resistance of 140, 280 and 560 Ohm for the 4, 2 and 1 pF groups at tt, so
-R x C is 0.56 ns per group. That is above the 0.2 ns that the plan asked for,
+R x C is 0.56 ns per group. That is above the 0.2 ns that the architecture (Budgets) asks for,
 and the loop rows pass with it. Wider switches would leak more into in.
 
 Thin-oxide gate current makes the on switches leak 1.2 to 1.7 nA at fast_hot

@@ -61,9 +61,14 @@ fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs).
 | ENC mismatch spread, 30 samples, stretch | at most 0.05 | 0.011 | | | met |
 | Model ENC against transistors (%) | at most 15 | | | | model not built, pending |
 
+![Output pulse](doc/pulse.png) ![Output noise](doc/noise.png)
+
+The two plots come from the typical run of `make schem`, drawn by
+`doc/plots.py` (`make plots`, which needs matplotlib).
+
 Open items, with their reasons, are listed in `signoff/pending`, which CI
 prints. Design notes, the level table and the noise breakdown are in NOTES.md,
-and the review of the plan is in doc/design_review.rst.
+and the review of the architecture is in doc/design_review.rst.
 
 ## Setting up
 
