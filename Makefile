@@ -1,5 +1,6 @@
 # woodstack
 
+export PDK = ihp-sg13g2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
@@ -14,6 +15,10 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 .DELETE_ON_ERROR:
 
 netlist: $(CELLS:%=build/netlist/%.spice)
+
+# rfb's schematic and symbol are written by a script
+cells/rfb.sch cells/rfb.sym &: cells/rfb_sch.py
+	python3 $<
 
 # xschem can exit 1 without a netlist when ~/.xschem is missing, and it exits 0
 # when a symbol is missing, so the output is checked as well.

@@ -40,7 +40,7 @@ T {three make 22 pF} 3470 775 0 0 0.2 0.2 {}
 T {current outputs for the OTA, the buffer and rfb} -80 1220 0 0 0.4 0.4 {layer=4}
 T {5 uA} 150 1575 0 0 0.2 0.2 {}
 T {5 uA} 650 1575 0 0 0.2 0.2 {}
-T {0.53 uA} 1150 1575 0 0 0.2 0.2 {}
+T {5 uA, one finger of mp0} 1150 1575 0 0 0.2 0.2 {}
 T {shaper reference} 1520 1220 0 0 0.4 0.4 {layer=4}
 T {vref is 0.22 V below vdd. Its noise passes the OTA at a gain near one
 below the CR corner, so the line is filtered near 180 Hz, below the 1
@@ -436,7 +436,7 @@ C {devices/lab_pin.sym} 500 1540 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 1660 0 0 {name=l67 sig_type=std_logic lab=ibb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 1600 0 0 {name=mp4
 l=2u
-w=0.53u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos

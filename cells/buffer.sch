@@ -27,8 +27,8 @@ T {weak inversion, saturated down to
 T {400 Ohm, cuts the gate noise gain
 to about 0.2} 2420 95 0 0 0.2 0.2 {}
 T {last RC, with the 10 pF chip load} 2820 -420 0 0 0.4 0.4 {layer=4}
-T {4.7 kOhm} 3020 -25 0 0 0.2 0.2 {}
-T {8 pF, five make Cout = 40 pF} 3720 -25 0 0 0.2 0.2 {}
+T {3.3 kOhm, R4 (Cout + 10 pF) = 230 ns} 3020 -25 0 0 0.2 0.2 {}
+T {7.5 pF, eight make Cout = 60 pF} 4020 -25 0 0 0.2 0.2 {}
 N 0 0 70 0 {lab=vss}
 N 0 -30 0 -60 {lab=ib}
 N 0 30 0 60 {lab=degd}
@@ -66,13 +66,19 @@ N 3300 -30 3300 -60 {lab=out}
 N 3400 -30 3400 -60 {lab=out}
 N 3500 -30 3500 -60 {lab=out}
 N 3600 -30 3600 -60 {lab=out}
-N 3160 -60 3600 -60 {lab=out}
+N 3160 -60 3900 -60 {lab=out}
+N 3700 -30 3700 -60 {lab=out}
+N 3700 30 3700 60 {lab=vss}
+N 3800 -30 3800 -60 {lab=out}
+N 3800 30 3800 60 {lab=vss}
+N 3900 -30 3900 -60 {lab=out}
+N 3900 30 3900 60 {lab=vss}
 N 3200 30 3200 60 {lab=vss}
 N 3300 30 3300 60 {lab=vss}
 N 3400 30 3400 60 {lab=vss}
 N 3500 30 3500 60 {lab=vss}
 N 3600 30 3600 60 {lab=vss}
-N 3160 60 3600 60 {lab=vss}
+N 3160 60 3900 60 {lab=vss}
 C {devices/ipin.sym} -500 -300 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -500 -260 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -500 -220 0 0 {name=p3 lab=ib}
@@ -175,7 +181,7 @@ C {devices/lab_pin.sym} 2300 60 0 0 {name=l25 sig_type=std_logic lab=deg}
 C {devices/lab_pin.sym} 2300 180 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 2900 0 0 0 {name=r4
 w=0.5u
-l=340u
+l=243u
 model=rsil
 body=vss
 spiceprefix=X
@@ -184,10 +190,13 @@ m=1
 }
 C {devices/lab_pin.sym} 2900 -60 0 0 {name=l27 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 2900 60 0 0 {name=l28 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 3200 0 0 0 {name=coa model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=cob model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=coc model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=cod model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=coe model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 0 0 0 {name=coa model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=cob model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=coc model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=cod model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=coe model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3700 0 0 0 {name=cof model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3800 0 0 0 {name=cog model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=coh model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3160 -60 0 0 {name=l29 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3160 60 0 0 {name=l30 sig_type=std_logic lab=vss}

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The channel architecture (woodstack architecture) was reviewed before any design
-work by reviewers who had only the specification, the architecture and the
-locked limits, and who worked cases by hand. A second reading of the
-architecture added case S1. The table keeps each failing case,
-what was done about it and the run that covers it. Runs marked *not yet run*
+Findings R1 to R10 come from a review of the woodstack architecture made before
+any design work, by reading and hand calculation with no simulation (Design
+review of the channel plan, opening section). Case S1 comes from a second
+reading of the architecture and the specification. The table keeps each failing
+case, what was done about it and the run that covers it. Runs marked *not yet run*
 belong to the next step of the work and are listed in ``signoff/pending``.
 
 .. list-table::
@@ -44,15 +44,17 @@ belong to the next step of the work and are listed in ``signoff/pending``.
        output branch in triode.
      - fails ``linearity`` at fast_hot
      - One long ML with no cascode. A 90 mV level shift in rfb also lifts the
-       CSA baseline above MI's VGS, so ML keeps 40 mV or more above its
-       saturation voltage at fast_hot.
+       CSA baseline above MI's VGS. At fast_hot with CF = 8 pF the feedback
+       switches' gate current still pulls the baseline down, and ML keeps only
+       7 mV above its saturation voltage at rest there.
      - ``linearity`` at every corner. Saturation margins in NOTES.md.
    * - R5
      - An NMOS rfb in weak inversion carries at most UT/R, and a PMOS with its
        source on out loses 23% of gain at full scale.
      - fails ``linearity`` (PMOS), wrong datasheet figures (NMOS)
-     - NMOS chain with its source on in. Each linearity point is its own
-       transient. Rate limit, recovery and power-up settling are to be measured.
+     - NMOS chain with its source on in, near 0.3 GOhm at k = 8 (284 MOhm at
+       tt). Each linearity point is its own transient. Rate limit, recovery and
+       power-up settling are to be measured.
      - ``linearity``. Rate and recovery run *not yet run*.
    * - R6
      - Swings budgeted at nominal CF. With cap_cmim 10% low at slow_cold the

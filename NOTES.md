@@ -13,17 +13,20 @@ loads, because the slice array is not drawn yet.
 | slice | xschem | in out vbp vcg vcn vbn en vdd vss | MI with its cascode MCI, degenerated PMOS source MF, PMOS cascode MCF, long sink ML, power switches in the MF and ML sources |
 | slice_array | SPICE | in out vbp vcg vcn vbn en0..en7 vdd vss | eight slices placed centre out, estimated trunk loads |
 | fbank | xschem | in out cf0 cf1 cf2 vdd vss | 1 pF fixed, switched groups of 1, 2 and 4 pF |
-| rfb | xschem | in out ib vbn vdd vss | ten-device NMOS chain with its source on in, gate replica, 90 mV level shift |
+| rfb | xschem | in out ib vbn en0..en7 cf0..cf2 vdd vss | ten-device NMOS chain with its source on in, gate replica, one current leg per off slice and per on feedback group, 90 mV level shift |
 | csa | SPICE | in out vbp vcg vcn vbn ibr en0..en7 cf0..cf2 vdd vss | slice_array, fbank, rfb |
 | ota | xschem | inp inn out ib vdd vss | Miller two-stage OTA, class-AB sink, nulling resistor |
 | shaper_net | xschem | csa sum ota rc vss | C1 35 pF, R2 81 kOhm, C2 27.3 pF, R3 4.7 kOhm, C3 48 pF |
 | shaper | SPICE | csa rc ib vref vdd vss | ota and shaper_net |
-| buffer | xschem | in out ib vdd vss | NMOS follower, filtered sink, R4 4.6 kOhm into Cout 40 pF |
+| buffer | xschem | in out ib vdd vss | NMOS follower, filtered sink, R4 3.3 kOhm into Cout 60 pF |
 | bias | xschem | iref vbp vcg vcn vbn ibo ibb ibr vref vdd vss | reference mirrors, four filtered slice gate lines, current outputs, vref |
 | woodstack | SPICE | in out iref en0..en7 cf0..cf2 vdd vss | the channel |
 
 The schematics were first typed out from first-cut SPICE netlists by a one-off
 conversion step, which is not kept, and they are the source of the cells since.
+rfb is the exception. Its schematic and symbol are written by `cells/rfb_sch.py`
+(ten chain devices and eleven current legs), and a pytest case checks that the
+committed files match the script.
 
 ### Departures from the architecture
 
@@ -50,6 +53,14 @@ line), so the baseline sits that much above in. rsil's process and temperature
 shifts cancel at the locked corners (0.86 x 1.18 at fast_hot, 1.14 x 0.85 at
 slow_cold), so the shift holds within 3% there.
 
+rfb also takes `en0..en7` and `cf0..cf2`, which the woodstack architecture
+(Blocks) does not give it. The chain must carry the gate current that leaves in,
+and that current depends on the setting. An off slice holds VGS = VGD on MI's
+whole gate and leaks two to four times as much as an on slice, and an on
+feedback group's switch leaks into in. A chain sized for the worst setting
+(k = 1) costs its shot noise at k = 8, where the ENC row is judged, so the chain
+current is set per setting. See the rfb section below.
+
 ## Supply and output swing
 
 Levels from the `levels` bench (3.2 pC at CF = 8 pF, k = 8), schematic:
@@ -57,34 +68,35 @@ Levels from the `levels` bench (3.2 pC at CF = 8 pF, k = 8), schematic:
 | Node | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
 | in at rest | 0.254 | 0.336 | 0.162 | MI's VGS |
-| csa at rest | 0.340 | 0.429 | 0.185 | ML saturated |
-| csa at full scale | 0.736 | 0.790 | 0.623 | fold minus MCF's Vdsat |
+| csa at rest | 0.343 | 0.425 | 0.182 | ML saturated |
+| csa at full scale | 0.739 | 0.785 | 0.620 | fold minus MCF's Vdsat |
 | fold | 0.962 | 0.933 | 0.986 | vdd minus rs drop minus MF's Vdsat |
 | OTA output at rest / lowest | 0.931 / 0.431 | 0.856 / 0.401 | 1.008 / 0.466 | at least 0.15 V |
-| rc at rest / lowest | 0.931 / 0.502 | 0.856 / 0.502 | 1.008 / 0.582 | follower VGS + 0.1 V |
-| out at rest / lowest | 0.664 / 0.347 | 0.529 / 0.237 | 0.807 / 0.461 | at least 0.1 V |
+| rc at rest / lowest | 0.931 / 0.543 | 0.856 / 0.502 | 1.008 / 0.582 | follower VGS + 0.1 V |
+| out at rest / lowest | 0.665 / 0.348 | 0.529 / 0.238 | 0.808 / 0.462 | at least 0.1 V |
 
-Saturation margins of slice 0 at rest, VDS minus Vdsat in mV, same bench:
+Saturation margins of slice 0 at rest, VDS minus Vdsat in mV, from the model's
+operating point in the same setting:
 
 | Device | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | MI | 284 | 368 | 197 |
 | MCI | 443 | 366 | 513 |
-| MF | 35 | 19 | 59 |
-| MCF | 498 | 396 | 657 |
-| ML | 191 | 301 | 10 |
+| MF | 34 | 19 | 59 |
+| MCF | 495 | 400 | 660 |
+| ML | 193 | 297 | 7 |
 
 MF at slow_cold and ML at fast_hot are the weak points. ML's margin at
 fast_hot is small only at CF = 8 pF, where the on feedback-bank switches leak
-1.2 to 1.7 nA into in and rfb, running in reverse, pulls the baseline 65 mV
-down. The CSA output keeps 0.14 V of MCF headroom at full scale at slow_cold.
+1.2 to 1.7 nA into in and rfb, running in reverse, pulls the baseline 70 mV
+down. The CSA output keeps 0.15 V of MCF headroom at full scale at slow_cold.
 
 vref is set 0.22 V below vdd by rppd from the reference current, so the OTA's
 input pair keeps its headroom at 1.14 V and the first RC node keeps the buffer
-in range at full scale with cap_cmim 10% low (row `linearity_lowcap`, 0.141% FS
+in range at full scale with cap_cmim 10% low (row `linearity_lowcap`, 0.139% FS
 at slow_cold). In that case (`levels` at slow_cold with `--at scale=1.2222`) the
-CSA output reaches 0.870 V, 63 mV below the fold, so MCF leaves saturation at
-the top of the pulse, rc falls to 0.423 V and out to 0.173 V, and the shaped
+CSA output reaches 0.865 V, 68 mV below the fold, so MCF leaves saturation at
+the top of the pulse, rc falls to 0.423 V and out to 0.174 V, and the shaped
 peak stays linear.
 
 ## cap_cmim feedback
@@ -111,12 +123,45 @@ sfl and sid at the operating point of the `levels` bench). MF's corner is 367
 kHz at tt. Flicker noise therefore dominates both devices over the shaper band.
 
 The gate current of the eight MI devices is the other limit. rfb must carry the
-net leakage out of in, which is largest at k = 1, when seven off slices hold
-VGS = VGD = VGS(MI) across their whole gate: 117 pA at tt, 46 pA at slow_cold
-and 347 pA at fast_hot (52, 25 and 9 pA at k = 8). The chain's current grows
-about tenfold from slow_cold to fast_hot, so sizing it for slow_cold at k = 1
-leaves it at about 500 pA at fast_hot, and its shot noise is then the largest
-single term of the ENC there.
+net current that leaves in. It is largest at k = 1, when seven off slices hold
+VGS = VGD = VGS(MI) across their whole gate. From the operating point of the
+`enc` setting (CF = 1 pF):
+
+| Setting | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| net current out of in, k = 8 (pA) | 52 | 25 | 1 |
+| net current out of in, k = 1 (pA) | 118 | 46 | 348 |
+| chain current IF, k = 8 (pA) | 91 | 73 | 149 |
+| chain current IF, k = 1 (pA) | 680 | 596 | 709 |
+| chain resistance UT/IF at k = 8 (MOhm) | 284 | 297 | 207 |
+
+At k = 8 and fast_hot the off switches of the feedback bank leak about as much
+into in as the MI gates draw out of it, so the net current is small there.
+
+## Feedback resistor bias
+
+The chain's current IF must stay above the net current out of in, or the CSA
+output runs to the rail, and its shot noise sets the rfb term of the ENC. The
+first replica (one 100 um device with 10 um fingers over a 1 um diode) let IF
+follow the narrow chain devices' threshold, so IF grew tenfold from slow_cold
+to fast_hot, and a chain sized for k = 1 at slow_cold gave 137 e- at fast_hot.
+
+rfb now sets IF in three ways:
+
+- The replica xma is 150 devices of the chain's own 0.15 um width, and its
+  source diode xmb is one 5 um finger of MI at a quarter of MI's current density.
+  IF is then a fixed fraction of ibr, scaled by ibr over MI's current, and
+  spreads by 1.6 from slow_cold to fast_hot at k = 8 instead of 6.8.
+- Each slice that is off adds a 0.2 uA leg to the replica current, so IF rises
+  from 91 pA at k = 8 to 680 pA at k = 1 (tt). Because xmb's VGS rises with the
+  same current, IF grows with the square of the replica current.
+- Each feedback group that is on adds a leg in proportion to its switch width.
+  The group switches leak into in, which the chain carries in reverse, and the
+  legs hold the CSA baseline at fast_hot with CF = 8 pF (0.182 V against 0.123 V
+  without them).
+
+The ENC row is judged at k = 8, so the k = 1 legs cost no ENC there, and the
+ENC at k = 1 only rises, which helps the `enc_ratio` row.
 
 ## Per-slice parasitics
 
@@ -129,41 +174,44 @@ off.
 ## Noise at k = 8, CF = 1 pF, tt
 
 From `make schem` (the `enc` bench at tt, then
-`python -m woodstack.breakdown runs/typ/noise.raw --group`): 218.9 e- rms of
+`python -m woodstack.breakdown runs/typ/noise.raw --group`): 201.2 e- rms of
 output noise over the peak per electron, schematic. The eight slices are added
 up, and so are the ten devices of the rfb chain.
 
 | Device | Block | e- rms | Share |
 |---|---|---|---|
-| xs*.xmi | input devices | 98.5 | 20.3% |
-| xrfb.xr* | feedback chain | 93.0 | 18.1% |
-| xnet.xr2 | shaper R2 | 84.1 | 14.8% |
-| xbuffer.xr4 | buffer R4 | 75.3 | 11.8% |
-| xs*.xmf | folding sources | 72.5 | 11.0% |
-| xnet.xr3 | shaper R3 | 47.5 | 4.7% |
-| xota.xm4, xm3 | OTA load | 40.1, 37.9 | 6.4% |
-| xs*.xrs | MF degeneration | 34.6 | 2.5% |
-| xota.xm1, xm2 | OTA input pair | 27.3, 27.2 | 3.1% |
-| xs*.xml | output sinks | 27.1 | 1.5% |
-| xs*.xmsp | MF power switches | 20.1 | 0.8% |
-| xbias.xrfn | ML line filter resistor | 16.4 | 0.6% |
-| xbias.xrfr | vref filter resistor | 15.9 | 0.5% |
-| xbias.xrfp | MF line filter resistor | 15.3 | 0.5% |
-| xbias.xmn4, xmn0 | vref current source and reference | 12.5, 12.4 | 0.6% |
-| xbias.xrfc, xrfcn | MCF and MCI line filters | 11.3, 11.1 | 0.5% |
-| buffer follower and sink filter | | 10.7 to 11.6 | 0.7% |
-| all others | | 19 | 0.8% |
+| xs*.xmi | input devices | 98.1 | 23.8% |
+| xnet.xr2 | shaper R2 | 84.1 | 17.5% |
+| xs*.xmf | folding sources | 72.2 | 12.9% |
+| xbuffer.xr4 | buffer R4 | 63.3 | 9.9% |
+| xrfb.xr* | feedback chain | 56.6 | 7.9% |
+| xnet.xr3 | shaper R3 | 47.4 | 5.6% |
+| xota.xm4, xm3 | OTA load | 40.0, 37.8 | 7.4% |
+| xs*.xrs | MF degeneration | 34.5 | 2.9% |
+| xota.xm1, xm2 | OTA input pair | 27.2, 27.2 | 3.6% |
+| xs*.xml | output sinks | 27.1 | 1.8% |
+| xs*.xmsp | MF power switches | 20.1 | 1.0% |
+| xbias.xrfn | ML line filter resistor | 16.4 | 0.7% |
+| xbias.xrfr | vref filter resistor | 15.9 | 0.6% |
+| xbias.xrfp | MF line filter resistor | 15.3 | 0.6% |
+| xbias.xmn4, xmn0 | vref current source and reference | 12.5, 12.1 | 0.8% |
+| xbias.xrfc, xrfcn | MCF and MCI line filters | 11.3, 11.1 | 0.6% |
+| buffer follower and sink filter | | 10.7 to 11.6 | 0.9% |
+| all others | | 24.6 | 1.5% |
 
 ## ENC at fast_hot
 
-The row misses at fast_hot. The attempts so far, each a full sign-off run:
+The row missed at fast_hot in the first two attempts and is met in the third.
+Each attempt is a full run of the `enc` bench at the three corners:
 
 | Attempt | Change | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | 1 | first integration, rfb at 0.7 uA of bias | 222.5 | 185.4 | 277.9 |
 | 2 | rfb bias 0.53 uA, MF and vref line filters from 44 and 59 pF to 66 and 88 pF | 218.5 | 183.4 | 271.8 |
+| 3 | rfb replica of the chain's own device, current legs per off slice and per feedback group, Cout 60 pF | 200.8 | 179.7 | 240.8 |
 
-At fast_hot the chain gives about 120 e-, MI 119, MF 99, R2 89 and R4 80.
+At fast_hot the largest terms are now MI 118.5 e-, MF 95.4, R2 89.4, the chain
+73.0 and R4 67.2. The margin of under 4% is all that the extracted array may use.
 
 ## Design failures
 
@@ -203,7 +251,16 @@ Each entry gives the failure, its cause and the fix.
     margin at slow_cold (fixed with a 1200 um follower), and the CR/RC ratio was
     10.2 (fixed with R2 at 81 kOhm).
 11. The feedback-bank switches leak into in at fast_hot with CF = 8 pF, which
-    thins ML's margin. Not fixed yet.
+    thins ML's margin to 7 mV at rest. Not fixed yet.
+12. The chain's current grew tenfold from slow_cold to fast_hot, and the chain
+    gave 137 e- at fast_hot, because the replica's 10 um fingers did not share
+    the narrow chain devices' threshold shift. Fixed with a replica of the
+    chain's own device over one MI finger, and with a chain current set by k.
+13. With the chain current cut at k = 8, the CSA baseline fell to 0.123 V at
+    fast_hot with CF = 8 pF and ML ran in triode at rest. Switches of half the
+    width leaked half as much but took the CSA loop margin at slow_cold to
+    53.9 degrees. Fixed with one rfb leg per feedback group, which holds the
+    baseline at 0.182 V.
 
 ## Not run yet
 

@@ -104,7 +104,7 @@ data), and a damaged file must stop the measurement.
 
 | Folder | Contents |
 |---|---|
-| cells | leaf cells as xschem schematics and symbols |
+| cells | leaf cells as xschem schematics and symbols, and the script that writes rfb's |
 | spice | slice_array, csa, shaper and woodstack as SPICE subcircuits |
 | benches | ngspice testbenches, one for each figure of the specification |
 | signoff | sign-off configuration, the locked limits and the pending list |
