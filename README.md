@@ -109,5 +109,5 @@ data), and a damaged file must stop the measurement.
 | benches | ngspice testbenches, one for each figure of the specification |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | woodstack | ENC measurement and noise breakdown |
-| tests | pytest cases, their input decks and the planted fault |
+| tests | pytest cases, their input decks and the planted faults |
 | doc | design review |
