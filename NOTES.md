@@ -208,10 +208,28 @@ Each attempt is a full run of the `enc` bench at the three corners:
 |---|---|---|---|---|
 | 1 | first integration, rfb at 0.7 uA of bias | 222.5 | 185.4 | 277.9 |
 | 2 | rfb bias 0.53 uA, MF and vref line filters from 44 and 59 pF to 66 and 88 pF | 218.5 | 183.4 | 271.8 |
-| 3 | rfb replica of the chain's own device, current legs per off slice and per feedback group, Cout 60 pF | 200.8 | 179.7 | 240.8 |
+| 3 | rfb replica of the chain's own device, current legs per off slice and per feedback group, Cout 60 pF | 200.8 | 179.6 | 240.8 |
 
 At fast_hot the largest terms are now MI 118.5 e-, MF 95.4, R2 89.4, the chain
 73.0 and R4 67.2. The margin of under 4% is all that the extracted array may use.
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, with
+the row that must turn from met to missed. The figures are from the same
+sign-off run.
+
+| Patch | Slip | Row | Result |
+|---|---|---|---|
+| `mf_mirror_width` | the MF replica mirror in bias typed 90 um wide instead of 9 um | power | missed as a test, listed in `signoff/pending` |
+| `rfb_replica_swapped` | W and L of rfb's replica diode xmb swapped | enc | caught, 342.5 e- at fast_hot (269.1 to 342.5 over the corners) |
+
+The MF mirror fault was caught at 3.02 mW before the chain current was set per
+setting. With the weaker chain at k = 8, the tenfold MF current raises MI's
+gate voltage and gate current until the chain cannot hold the CSA output, which
+rails at rest, and the channel then draws only 2.27 mW at tt. The pulse rows
+would show the slip (gain_norm 0.078 at tt, from the `pulse` bench on a patched
+copy), but the fault stays aimed at the power row and is listed as a miss.
 
 ## Design failures
 

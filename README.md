@@ -40,25 +40,27 @@ The output pulse is negative-going from a baseline near 0.66 V. Full scale is
 ## Results
 
 Every figure below is from the schematic (the slice array is not drawn yet), at
-the corner named, from the sign-off run `signoff run signoff/woodstack.toml`
-(its table is build/signoff/woodstack/spec/table.md). The corners are tt
+the corner named, from the sign-off run `signoff run signoff/woodstack.toml` that
+`.ci/run` makes in a clean clone (its table is build/signoff/woodstack/spec/table.md).
+The ENC at fast_hot keeps a margin under 4%, which is all that the extracted
+array may use. The corners are tt
 (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, resistors and capacitors wcs) and
 fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| ENC, k = 8, CF = 1 pF (e- rms) | at most 250 | 218.5 | 183.4 | 271.8 | missed at fast_hot, pending |
-| ENC at k = 1 over k = 8 | at least 1.6 | 1.87 | | | met |
-| CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 64.9 | 56.9 | 72.9 | met (worst k = 8) |
-| Charge gain change, k = 1 against 8, CF = 8 pF (%) | at most 2 | 0.81 | 0.87 | 1.86 | met |
-| Shaped peak nonlinearity, 0 to 3.2 pC, CF = 8 pF (% FS) | at most 1 | 0.073 | 0.066 | 0.127 | met |
-| Same with cap_cmim 10% low (% FS) | at most 1 | | 0.141 | | met |
-| Power, k = 8 (mW) | at most 2.6 | 1.83 | | | met |
-| Peaking time (us) | 0.9 to 1.1 tt, 0.75 to 1.3 | 0.987 | 1.042 | 0.923 | met |
-| Output peak over Q/CF | 0.6 to 1.6 tt, 0.45 to 2.0 | 0.742 | 0.689 | 0.796 | met |
-| Shaper OTA phase margin, k and CF at 1 and 8 (deg) | at least 55 | 66.7 | 66.5 | 68.5 | met (worst k = 1, CF = 1 pF) |
-| ENC at tt, stretch (e- rms) | at most 150 | 218.5 | | | missed |
-| ENC mismatch spread, 30 samples, stretch | at most 0.05 | 0.011 | | | met |
+| ENC, k = 8, CF = 1 pF (e- rms) | at most 250 | 200.8 | 179.6 | 240.8 | met |
+| ENC at k = 1 over k = 8 | at least 1.6 | 2.11 | | | met |
+| CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 64.9 | 56.9 | 73.1 | met (worst k = 8) |
+| Charge gain change, k = 1 against 8, CF = 8 pF (%) | at most 2 | 0.93 | 0.92 | 1.13 | met |
+| Shaped peak nonlinearity, 0 to 3.2 pC, CF = 8 pF (% FS) | at most 1 | 0.077 | 0.068 | 0.126 | met |
+| Same with cap_cmim 10% low (% FS) | at most 1 | | 0.139 | | met |
+| Power, k = 8 (mW) | at most 2.6 | 1.84 | | | met |
+| Peaking time (us) | 0.9 to 1.1 tt, 0.75 to 1.3 | 0.993 | 1.048 | 0.927 | met |
+| Output peak over Q/CF | 0.6 to 1.6 tt, 0.45 to 2.0 | 0.742 | 0.688 | 0.797 | met |
+| Shaper OTA phase margin, k and CF at 1 and 8 (deg) | at least 55 | 66.7 | 66.6 | 68.6 | met (worst k = 1, CF = 1 pF) |
+| ENC at tt, stretch (e- rms) | at most 150 | 200.8 | | | missed |
+| ENC mismatch spread, 30 samples, stretch | at most 0.05 | 0.0065 | | | met |
 | Model ENC against transistors (%) | at most 15 | | | | model not built, pending |
 
 ![Output pulse](doc/pulse.png) ![Output noise](doc/noise.png)
