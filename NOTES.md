@@ -256,7 +256,8 @@ Each entry gives the failure, its cause and the fix.
    88 pF filter near 180 Hz.
 8. At k = 1 the CSA output railed up at tt with the rfb current at 70 pA,
    because the off slices draw 117 pA out of in. Fixed by raising the rfb
-   bias, at the price of its noise.
+   bias at the price of its noise, and later by a chain current that rises
+   with the number of off slices (entry 12).
 9. The `pulse` bench lost its peaking time at one run, because `when
    v(out)=low` found no crossing at the minimum itself. Fixed with `min_at`.
 10. In the shaper chain: mirror currents were 25 to 40% off at L = 1 um (fixed
