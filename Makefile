@@ -11,14 +11,14 @@ TYP = build/signoff/woodstack.sim.enc/spec/enc/tt_cf_1_k_8
 
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: netlist schem plots corners test layout model sweep clean
+.PHONY: netlist schematic schem plots corners test layout model sweep clean
 .DELETE_ON_ERROR:
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
-# rfb's schematic and symbol are written by a script
-cells/rfb.sch cells/rfb.sym &: cells/rfb_sch.py
-	python3 $<
+# rewrite rfb's schematic and symbol after editing their script
+schematic:
+	python3 cells/rfb_sch.py
 
 # xschem can exit 1 without a netlist when ~/.xschem is missing, and it exits 0
 # when a symbol is missing, so the output is checked as well.

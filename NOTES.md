@@ -25,8 +25,9 @@ loads, because the slice array is not drawn yet.
 The schematics were first typed out from first-cut SPICE netlists by a one-off
 conversion step, which is not kept, and they are the source of the cells since.
 rfb is the exception. Its schematic and symbol are written by `cells/rfb_sch.py`
-(ten chain devices and eleven current legs), and a pytest case checks that the
-committed files match the script.
+(ten chain devices and eleven current legs). After editing the script, run
+`make schematic`, because the netlist is made from the committed files and a
+pytest case fails when they differ from the script's output.
 
 ### Departures from the architecture
 
@@ -151,7 +152,8 @@ rfb now sets IF in three ways:
 - The replica xma is 150 devices of the chain's own 0.15 um width, and its
   source diode xmb is one 5 um finger of MI at a quarter of MI's current density.
   IF is then a fixed fraction of ibr, scaled by ibr over MI's current, and
-  spreads by 1.6 from slow_cold to fast_hot at k = 8 instead of 6.8.
+  grows by a factor of 2.0 from slow_cold to fast_hot at k = 8 (73 to 149 pA)
+  instead of 9.6.
 - Each slice that is off adds a 0.2 uA leg to the replica current, so IF rises
   from 91 pA at k = 8 to 680 pA at k = 1 (tt). Because xmb's VGS rises with the
   same current, IF grows with the square of the replica current.
