@@ -14,7 +14,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 .PHONY: netlist schematic schem plots corners test layout model sweep clean
 .DELETE_ON_ERROR:
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+netlist: $(CELLS:%=build/netlist/%.spice) build/netlist/slice_array.spice
 
 # rewrite rfb's schematic and symbol after editing their script
 schematic:
@@ -28,6 +28,10 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	$(XSCHEM) -o $(@D) $< </dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; exit 1; }
+
+# the array with its slice, for LVS against the drawn array
+build/netlist/slice_array.spice: build/netlist/slice.spice spice/slice_array.spice
+	cat $^ > $@
 
 # typical pulse and noise of the whole channel, k = 8, CF = 1 pF
 schem: netlist
