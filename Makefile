@@ -7,11 +7,12 @@ XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 CONFIG = signoff/woodstack.toml
+CROSSINGS = crossings/crossings.toml
 TYP = build/signoff/woodstack.sim.enc/spec/enc/tt_cf_1_k_8
 
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: netlist schematic schem plots corners test layout model sweep clean
+.PHONY: netlist schematic schem plots corners crossings test layout model sweep clean
 .DELETE_ON_ERROR:
 
 netlist: $(CELLS:%=build/netlist/%.spice) build/netlist/slice_array.spice
@@ -46,15 +47,25 @@ schem: netlist
 plots: schem
 	python3 doc/plots.py
 
-# every row at every corner, with the fixed-seed mismatch run
+# every row at every corner, with the fixed-seed mismatch runs, then the
+# slice order under a width gradient
 corners: netlist
 	@mkdir -p runs
 	signoff run $(CONFIG) --only spec -v | tee runs/corners.log
 	cp build/signoff/woodstack/spec/table.md build/signoff/woodstack/spec/values.csv runs/
+	signoff sim $(CONFIG) gradient --corner tt --out build/signoff/gradient | tee runs/gradient.log
+
+# every row at the crossings of the specification's ranges, outside CI
+crossings: netlist
+	@mkdir -p runs
+	signoff run $(CROSSINGS) --only spec -v | tee runs/crossings.log
+	cp build/signoff/crossings/spec/table.md runs/crossings.md
+	cp build/signoff/crossings/spec/values.csv runs/crossings.csv
 
 test: netlist
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/slice_array.toml
 
 layout model sweep:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
