@@ -61,6 +61,7 @@ crossings: netlist
 	signoff run $(CROSSINGS) --only spec -v | tee runs/crossings.log
 	cp build/signoff/crossings/spec/table.md runs/crossings.md
 	cp build/signoff/crossings/spec/values.csv runs/crossings.csv
+	python3 crossings/table.py $(CROSSINGS) runs/crossings.csv > runs/crossings_by_corner.md
 
 test: netlist
 	python3 -m pytest -q tests

@@ -74,18 +74,26 @@ and the review of the architecture is in doc/design_review.rst.
 
 ## Setting up
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem and Python 3
-with the packages in `requirements.txt`, and the sign-off command `signoff`.
-Only a run whose last line reads SIGNOFF PASS is signed off. While items are
-pending, a clean run ends in SIGNOFF OPEN.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout
+and netgen, Python 3 with the packages in `requirements.txt`, and the sign-off
+command `signoff`, which is a tool the project needs and does not contain. Only a
+run whose last line reads SIGNOFF PASS is signed off. While items are pending, a
+clean run ends in SIGNOFF OPEN.
 
-    python3 -m pip install -r requirements.txt
+Debian's python3 refuses to install packages into the system, so make a virtual
+environment first:
+
+    python3 -m venv build/venv
+    build/venv/bin/python -m pip install -r requirements.txt
+    export PATH=$PWD/build/venv/bin:$PATH
     make schem    # netlist the schematics, typical pulse and noise into runs/typ/
-    make test     # pytest, then signoff run on signoff/woodstack.toml
+    make test     # pytest, then signoff run on every configuration in signoff/
 
-`make corners` runs every row with the mismatch samples and copies the table
-to runs/. `make layout`, `make model` and `make sweep` are not built yet and
-stop with an error.
+`make corners` runs every row with the mismatch samples, copies the table to
+runs/ and runs the slice-order comparison under a width gradient.
+`make crossings` runs every row at the crossings of the specification's ranges
+(crossings/crossings.toml), outside CI. `make model` and `make sweep` are not
+built yet and stop with an error.
 
 ## Measuring ENC
 
