@@ -56,7 +56,18 @@ test: netlist
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 
-layout model sweep:
+# slice array layout from the kit's Magic generators
+MAGIC = magic -dnull -noconsole \
+	-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: netlist
+	@mkdir -p build/layout
+	@rm -f build/layout/slice_array.gds
+	$(MAGIC) layout/slice_array.tcl </dev/null > build/layout/magic.log 2>&1
+	@grep '^slice pitch' build/layout/magic.log
+	@test -s build/layout/slice_array.gds || { echo "no GDS, see build/layout/magic.log"; exit 1; }
+
+model sweep:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

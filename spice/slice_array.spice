@@ -1,8 +1,7 @@
 * Slice array
 * Eight slices placed centre out (left to right: 6 4 2 0 1 3 5 7), so the first
-* k slices keep their centroid near the middle of the array. Wire loads are
-* estimates until the array is drawn: per slice, 25 fF on the in trunk, 25 fF on
-* the out trunk and 2 fF of in to out coupling.
+* k slices keep their centroid near the middle of the array. Wire loads come
+* from the extracted layout, so this netlist has none.
 .subckt slice_array in out vbp vcg vcn vbn en0 en1 en2 en3 en4 en5 en6 en7 vdd vss
 
 * slices
@@ -14,10 +13,5 @@ xs4 in out vbp vcg vcn vbn en4 vdd vss slice
 xs5 in out vbp vcg vcn vbn en5 vdd vss slice
 xs6 in out vbp vcg vcn vbn en6 vdd vss slice
 xs7 in out vbp vcg vcn vbn en7 vdd vss slice
-
-* estimated trunk loads
-cin in vss 200f
-cout out vss 200f
-cfb in out 16f
 
 .ends slice_array
