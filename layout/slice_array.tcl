@@ -180,7 +180,7 @@ set y_vcn  [expr {$y_g - $half(mci) - $channel / 2}]
 set y_pt3  [expr {$y_vcn - 1.6}]
 set y_h    [expr {$y_pt3 - 1.0 - $half(mi)}]
 set y_in   [expr {$y_h - $half(mi) - $channel / 2}]
-set y_pt4  [expr {$y_in - 1.4}]
+set y_pt4  [expr {$y_in - 2.4}]
 set height [expr {-$y_pt4 + 0.5}]
 
 # vertical Metal4 lines, x from the slice's left edge
@@ -223,7 +223,10 @@ foreach y [list $y_pt1 $y_pt2 $y_pt3 $y_pt4] { ptie $y }
 
 # trunks
 trunk $y_vdd 1.0
-foreach y [list $y_vbp $y_vcg $y_vbn $y_vcn $y_in] { trunk $y }
+foreach y [list $y_vbp $y_vcg $y_vbn $y_vcn] { trunk $y }
+
+# keep the input trunk narrow and 1.5 um from its shield, against input load
+trunk $y_in 0.4
 trunk $y_out 1.0
 foreach y [list $y_pt2 $y_pt3 $y_pt4] { trunk $y 1.0 }
 foreach x [list 5 $xc [expr {$pitch - 5}]] {
