@@ -114,11 +114,13 @@ proc cover {key x y side {parts 1}} {
     return $bar
 }
 
-# Metal2 stub from a gate bar (side -1 bottom, 1 top) to a trunk at yt
-proc gate {key x y xs yt {parts 1}} {
+# Metal2 stubs, spread along a gate bar, down or up to a trunk at yt
+proc gate {key x y count yt {parts 1}} {
     lassign [fingers $key $parts] p nf fw
     set bar [cover $key $x $y [expr {$yt > $y ? 1 : -1}] $parts]
-    foreach xv $xs {
+    set x0 [expr {$x - $nf * $p / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set xv [expr {$x0 + ($i + 0.5) * $nf * $p / $count}]
         rect m2 [expr {$xv - 0.15}] $bar [expr {$xv + 0.15}] $yt
         pad m2 $xv $yt 0.3 0.6
         pad via2 $xv $yt 0.2 0.2
@@ -189,14 +191,14 @@ set x_en    1.5
 set x_inv   3.0
 set x_small 9.0
 set x_lsrc  6.0
-set x_vsw   12.5
-set x_rs    15.0
-set x_src   15.5
+set x_vsw   [expr {$x_small + 1.0 + max([lindex [fingers msp] 1] * [lindex [fingers msp] 0], \
+    [lindex [fingers msn] 1] * [lindex [fingers msn] 0]) / 2 + 0.44}]
+set x_rs    [expr {$x_vsw + 2.5}]
+set x_src   [expr {$x_rs + 0.5}]
 set x_dri   [expr {$xc - 2}]
 set x_fold  [expr {$xc + 2}]
 set x_out   [expr {$xc + 4}]
 set x_vss   [expr {$pitch - 1.5}]
-set x_gate  [list [expr {$xc - 10}] [expr {$xc + 10}]]
 set x_s     [expr {$x_inv - 0.255}]
 set x_d     [expr {$x_inv + 0.255}]
 
@@ -242,21 +244,21 @@ foreach y [list $y_pt2 $y_pt3 $y_pt4] { tap $x_vss $y }
 
 # strap the transistors
 straps msp $x_small $y_a {} [list $x_vsw]
-straps mf $xc $y_b [list $x_src] {}
-straps mcf $xc $y_c {} {}
-straps ml $xc $y_d [list $x_lsrc] {} 2
-straps ml $xc $y_e [list $x_lsrc] {} 2
+straps mf $xc $y_b [list $x_src] [list $x_fold]
+straps mcf $xc $y_c [list $x_fold] [list $x_out]
+straps ml $xc $y_d [list $x_lsrc] [list $x_out] 2
+straps ml $xc $y_e [list $x_lsrc] [list $x_out] 2
 straps msn $x_small $y_f {} [list $x_lsrc]
-straps mci $xc $y_g {} {}
-straps mi $xc $y_h [list $x_vss] {}
+straps mci $xc $y_g [list $x_fold] [list $x_dri]
+straps mi $xc $y_h [list $x_vss] [list $x_dri]
 
 # gates onto their trunks
-gate mf $xc $y_b $x_gate $y_vbp
-gate mcf $xc $y_c [list [expr {$xc - 2}]] $y_vcg
-gate ml $xc $y_d $x_gate $y_vbn 2
-gate ml $xc $y_e $x_gate $y_vbn 2
-gate mci $xc $y_g [list [expr {$xc - 4}]] $y_vcn
-gate mi $xc $y_h $x_gate $y_in
+gate mf $xc $y_b 2 $y_vbp
+gate mcf $xc $y_c 1 $y_vcg
+gate ml $xc $y_d 2 $y_vbn 2
+gate ml $xc $y_e 2 $y_vbn 2
+gate mci $xc $y_g 1 $y_vcn
+gate mi $xc $y_h 2 $y_in
 
 # supply connections of the switches
 vline $x_small $y_vdd [expr {$y_a + 0.9}]
