@@ -63,7 +63,7 @@ crossings: netlist
 	cp build/signoff/crossings/spec/values.csv runs/crossings.csv
 	python3 crossings/table.py $(CROSSINGS) runs/crossings.csv > runs/crossings_by_corner.md
 
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run signoff/slice_array.toml
