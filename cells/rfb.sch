@@ -35,10 +35,12 @@ T {feedback chain, source on in} 1700 -700 0 0 0.4 0.4 {layer=4}
 T {W/L 0.0015 in all} 1810 -505 0 0 0.2 0.2 {}
 T {level shift} 2300 -700 0 0 0.4 0.4 {layer=4}
 T {out sits 90 mV above the chain's upper end to keep ML
-saturated at fast_hot.} 2300 -670 0 0 0.25 0.25 {}
-T {9 kOhm, tracks the locked corners
+saturated at fast_hot. The sink current comes from out through
+the slices that are on, so it is kept small against ML's 21 uA,
+or one slice alone at k = 1 runs MF out of headroom.} 2300 -670 0 0 0.25 0.25 {}
+T {43 kOhm, tracks the locked corners
 within 3%} 2400 -25 0 0 0.2 0.2 {}
-T {10 uA from the ML line} 2470 140 0 0 0.2 0.2 {}
+T {2.1 uA from the ML line} 2470 140 0 0 0.2 0.2 {}
 N 0 -30 0 -60 {lab=ib}
 N 0 30 0 60 {lab=vss}
 N 0 0 70 0 {lab=vss}
@@ -714,7 +716,7 @@ C {devices/lab_pin.sym} 1720 660 0 0 {name=l166 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1790 600 2 0 {name=l167 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 2380 0 0 0 {name=rls
 w=0.5u
-l=643u
+l=3070u
 model=rsil
 body=vss
 spiceprefix=X
@@ -725,8 +727,8 @@ C {devices/lab_pin.sym} 2380 -60 0 0 {name=l168 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2380 60 0 0 {name=l169 sig_type=std_logic lab=ols}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 120 0 0 {name=mls
 l=6u
-w=30u
-ng=6
+w=6u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
