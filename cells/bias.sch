@@ -11,14 +11,16 @@ matching} 150 95 0 0 0.2 0.2 {}
 T {PMOS reference for the current
 outputs} 650 -25 0 0 0.2 0.2 {}
 T {MF gate line} 1020 -380 0 0 0.4 0.4 {layer=4}
-T {A replica of MF and its degeneration at 1/16 of the slice current. The
+T {A replica of MF and its degeneration at 1/14.5 of the slice current. The
 line is shared by the eight MF gates, whose noise from it adds in
-phase, so its corner sits near 170 Hz.} 1020 -350 0 0 0.25 0.25 {}
-T {16 times rs} 1220 -145 0 0 0.2 0.2 {}
-T {1/16 of MF} 1250 -25 0 0 0.2 0.2 {}
+phase. Gate leakage of the MF devices flows through the filter
+resistor, so it is kept near 1 MOhm against a vbp shift with k.} 1020 -350 0 0 0.25 0.25 {}
+T {14.5 times rs} 1220 -145 0 0 0.2 0.2 {}
+T {1/14.5 of MF, 125 uA in MF} 1250 -25 0 0 0.2 0.2 {}
 T {9 uA} 1250 95 0 0 0.2 0.2 {}
-T {14 MOhm} 1720 -25 0 0 0.2 0.2 {}
-T {nine make 66 pF to vdd} 2970 -25 0 0 0.2 0.2 {}
+T {1 MOhm} 1720 -25 0 0 0.2 0.2 {}
+T {thirty-three make 242 pF to vdd,
+R C^2 held at 6e-14 s F} 2970 -25 0 0 0.2 0.2 {}
 T {MCF cascode gate line} 3120 -380 0 0 0.4 0.4 {layer=4}
 T {sets the fold node near vdd - 0.25 V} 3350 -25 0 0 0.2 0.2 {}
 T {5 uA} 3350 95 0 0 0.2 0.2 {}
@@ -229,7 +231,7 @@ C {devices/lab_pin.sym} 500 60 0 0 {name=l10 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 500 180 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1100 -120 0 0 {name=rsr
 w=0.5u
-l=10.4u
+l=9.4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -238,7 +240,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=mpr
 l=0.75u
-w=10u
+w=11u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -262,7 +264,7 @@ C {devices/lab_pin.sym} 1100 60 0 0 {name=l18 sig_type=std_logic lab=fdio}
 C {devices/lab_pin.sym} 1100 180 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=rfp
 w=0.5u
-l=5150u
+l=368u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -493,3 +495,83 @@ C {sg13g2_pr/cap_cmim.sym} 3550 1600 2 1 {name=cfr11 model=cap_cmim w=70u l=70u 
 C {sg13g2_pr/cap_cmim.sym} 3650 1600 2 1 {name=cfr12 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2510 1540 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2510 1660 0 0 {name=l80 sig_type=std_logic lab=vref}
+N 1850 170 1850 140 {lab=vdd}
+N 1850 230 1850 260 {lab=vbp}
+N 1950 170 1950 140 {lab=vdd}
+N 1950 230 1950 260 {lab=vbp}
+N 2050 170 2050 140 {lab=vdd}
+N 2050 230 2050 260 {lab=vbp}
+N 2150 170 2150 140 {lab=vdd}
+N 2150 230 2150 260 {lab=vbp}
+N 2250 170 2250 140 {lab=vdd}
+N 2250 230 2250 260 {lab=vbp}
+N 2350 170 2350 140 {lab=vdd}
+N 2350 230 2350 260 {lab=vbp}
+N 2450 170 2450 140 {lab=vdd}
+N 2450 230 2450 260 {lab=vbp}
+N 2550 170 2550 140 {lab=vdd}
+N 2550 230 2550 260 {lab=vbp}
+N 2650 170 2650 140 {lab=vdd}
+N 2650 230 2650 260 {lab=vbp}
+N 2750 170 2750 140 {lab=vdd}
+N 2750 230 2750 260 {lab=vbp}
+N 2850 170 2850 140 {lab=vdd}
+N 2850 230 2850 260 {lab=vbp}
+N 2950 170 2950 140 {lab=vdd}
+N 2950 230 2950 260 {lab=vbp}
+N 1810 140 2950 140 {lab=vdd}
+N 1810 260 2950 260 {lab=vbp}
+N 1850 310 1850 280 {lab=vdd}
+N 1850 370 1850 400 {lab=vbp}
+N 1950 310 1950 280 {lab=vdd}
+N 1950 370 1950 400 {lab=vbp}
+N 2050 310 2050 280 {lab=vdd}
+N 2050 370 2050 400 {lab=vbp}
+N 2150 310 2150 280 {lab=vdd}
+N 2150 370 2150 400 {lab=vbp}
+N 2250 310 2250 280 {lab=vdd}
+N 2250 370 2250 400 {lab=vbp}
+N 2350 310 2350 280 {lab=vdd}
+N 2350 370 2350 400 {lab=vbp}
+N 2450 310 2450 280 {lab=vdd}
+N 2450 370 2450 400 {lab=vbp}
+N 2550 310 2550 280 {lab=vdd}
+N 2550 370 2550 400 {lab=vbp}
+N 2650 310 2650 280 {lab=vdd}
+N 2650 370 2650 400 {lab=vbp}
+N 2750 310 2750 280 {lab=vdd}
+N 2750 370 2750 400 {lab=vbp}
+N 2850 310 2850 280 {lab=vdd}
+N 2850 370 2850 400 {lab=vbp}
+N 2950 310 2950 280 {lab=vdd}
+N 2950 370 2950 400 {lab=vbp}
+N 1810 280 2950 280 {lab=vdd}
+N 1810 400 2950 400 {lab=vbp}
+C {sg13g2_pr/cap_cmim.sym} 1850 200 2 1 {name=cfp10 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1950 200 2 1 {name=cfp11 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2050 200 2 1 {name=cfp12 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2150 200 2 1 {name=cfp13 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2250 200 2 1 {name=cfp14 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2350 200 2 1 {name=cfp15 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2450 200 2 1 {name=cfp16 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2550 200 2 1 {name=cfp17 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2650 200 2 1 {name=cfp18 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2750 200 2 1 {name=cfp19 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2850 200 2 1 {name=cfp20 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2950 200 2 1 {name=cfp21 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1810 140 0 0 {name=l100 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1810 260 0 0 {name=l101 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/cap_cmim.sym} 1850 340 2 1 {name=cfp22 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1950 340 2 1 {name=cfp23 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2050 340 2 1 {name=cfp24 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2150 340 2 1 {name=cfp25 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2250 340 2 1 {name=cfp26 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2350 340 2 1 {name=cfp27 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2450 340 2 1 {name=cfp28 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2550 340 2 1 {name=cfp29 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2650 340 2 1 {name=cfp30 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2750 340 2 1 {name=cfp31 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2850 340 2 1 {name=cfp32 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2950 340 2 1 {name=cfp33 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1810 280 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1810 400 0 0 {name=l103 sig_type=std_logic lab=vbp}
