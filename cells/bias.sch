@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 2010 -60 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2010 60 0 0 {name=l23 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3180 0 0 0 {name=mpc
 l=2u
-w=2.3u
+w=1.8u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -22,9 +22,9 @@ T {An on group's switch leaks gate current into in, which the chain
 carries in reverse. These legs keep the CSA baseline, and with it
 ML's saturation, at fast_hot with CF = 8 pF.} 420 730 0 0 0.25 0.25 {}
 T {inverter} 230 855 0 0 0.2 0.2 {}
-T {0.12 uA, 1 pF group} 870 855 0 0 0.2 0.2 {}
-T {0.25 uA, 2 pF group} 870 1155 0 0 0.2 0.2 {}
-T {0.5 uA, 4 pF group} 870 1455 0 0 0.2 0.2 {}
+T {0.5 uA, 1 pF group} 870 855 0 0 0.2 0.2 {}
+T {1 uA, 2 pF group} 870 1155 0 0 0.2 0.2 {}
+T {2 uA, 4 pF group} 870 1455 0 0 0.2 0.2 {}
 T {gate replica} 1180 -700 0 0 0.4 0.4 {layer=4}
 T {xma is 150 copies of a chain device side by side, and xmb is one
 5 um finger of MI, at a quarter of MI's current density for k = 8.
@@ -34,11 +34,11 @@ T {one MI finger} 1290 135 0 0 0.2 0.2 {}
 T {feedback chain, source on in} 1700 -700 0 0 0.4 0.4 {layer=4}
 T {W/L 0.0015 in all} 1810 -505 0 0 0.2 0.2 {}
 T {level shift} 2300 -700 0 0 0.4 0.4 {layer=4}
-T {out sits 90 mV above the chain's upper end to keep ML
+T {out sits 70 mV above the chain's upper end to keep ML
 saturated at fast_hot. The sink current comes from out through
 the slices that are on, so it is kept small against ML's 21 uA,
 or one slice alone at k = 1 runs MF out of headroom.} 2300 -670 0 0 0.25 0.25 {}
-T {43 kOhm, tracks the locked corners
+T {33 kOhm, tracks the locked corners
 within 3%} 2400 -25 0 0 0.2 0.2 {}
 T {2.1 uA from the ML line} 2470 140 0 0 0.2 0.2 {}
 N 0 -30 0 -60 {lab=ib}
@@ -472,9 +472,9 @@ C {devices/lab_pin.sym} 460 820 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 460 940 0 0 {name=l91 sig_type=std_logic lab=cs0}
 C {devices/lab_pin.sym} 530 880 2 0 {name=l92 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 880 0 0 {name=mcu0
-l=10u
-w=1u
-ng=1
+l=5u
+w=2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -521,8 +521,8 @@ C {devices/lab_pin.sym} 460 1240 0 0 {name=l107 sig_type=std_logic lab=cs1}
 C {devices/lab_pin.sym} 530 1180 2 0 {name=l108 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 1180 0 0 {name=mcu1
 l=5u
-w=1u
-ng=1
+w=4u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -569,8 +569,8 @@ C {devices/lab_pin.sym} 460 1540 0 0 {name=l123 sig_type=std_logic lab=cs2}
 C {devices/lab_pin.sym} 530 1480 2 0 {name=l124 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 1480 0 0 {name=mcu2
 l=5u
-w=2u
-ng=2
+w=8u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -716,7 +716,7 @@ C {devices/lab_pin.sym} 1720 660 0 0 {name=l166 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1790 600 2 0 {name=l167 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 2380 0 0 0 {name=rls
 w=0.5u
-l=3070u
+l=2390u
 model=rsil
 body=vss
 spiceprefix=X

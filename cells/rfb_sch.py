@@ -87,8 +87,8 @@ def schematic():
     sheet.text("An on group's switch leaks gate current into in, which the chain\n"
                "carries in reverse. These legs keep the CSA baseline, and with it\n"
                "ML's saturation, at fast_hot with CF = 8 pF.", 420, 730)
-    group_legs = (("1u", "10u", 1, "0.12 uA, 1 pF group"), ("1u", "5u", 1, "0.25 uA, 2 pF group"),
-                  ("2u", "5u", 2, "0.5 uA, 4 pF group"))
+    group_legs = (("2u", "5u", 2, "0.5 uA, 1 pF group"), ("4u", "5u", 4, "1 uA, 2 pF group"),
+                  ("8u", "5u", 8, "2 uA, 4 pF group"))
     for i, (w, l, ng, note) in enumerate(group_legs):
         y = 880 + 300 * i
         sheet.mos("pmos", f"mci{i}", 120, y, f"cfb{i}", f"cf{i}", "vdd", "vdd", "0.5u", "0.13u", 1,
@@ -114,8 +114,8 @@ def schematic():
 
     # level shift
     sheet.title("level shift", 2300, -700)
-    sheet.text("out sits 90 mV above the chain's upper end to keep ML\nsaturated at fast_hot. The sink current comes from out through\nthe slices that are on, so it is kept small against ML's 21 uA,\nor one slice alone at k = 1 runs MF out of headroom.", 2300, -670)
-    sheet.rsil("rls", 2380, 0, "out", "ols", "0.5u", "3070u", "43 kOhm, tracks the locked corners\nwithin 3%")
+    sheet.text("out sits 70 mV above the chain's upper end to keep ML\nsaturated at fast_hot. The sink current comes from out through\nthe slices that are on, so it is kept small against ML's 21 uA,\nor one slice alone at k = 1 runs MF out of headroom.", 2300, -670)
+    sheet.rsil("rls", 2380, 0, "out", "ols", "0.5u", "2390u", "33 kOhm, tracks the locked corners\nwithin 3%")
     sheet.mos("nmos", "mls", 2360, 120, "ols", "vbn", "vss", "vss", "6u", "6u", 1)
     sheet.text("2.1 uA from the ML line", 2470, 140, 0.2)
 
