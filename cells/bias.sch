@@ -33,12 +33,12 @@ T {3 uA} 150 655 0 0 0.2 0.2 {}
 T {MI's density} 150 895 0 0 0.2 0.2 {}
 T {5.4 MOhm, MCI gate noise reaches
 the fold through MI's ro} 620 775 0 0 0.2 0.2 {}
-T {four make 29 pF} 1370 775 0 0 0.2 0.2 {}
+T {eight make 59 pF} 1370 775 0 0 0.2 0.2 {}
 T {ML gate line} 2120 420 0 0 0.4 0.4 {layer=4}
 T {5 uA} 2350 775 0 0 0.2 0.2 {}
 T {1/4 of ML} 2350 895 0 0 0.2 0.2 {}
 T {6 MOhm} 2820 775 0 0 0.2 0.2 {}
-T {three make 22 pF} 3470 775 0 0 0.2 0.2 {}
+T {six make 44 pF} 3470 775 0 0 0.2 0.2 {}
 T {current outputs for the OTA, the buffer and rfb} -80 1220 0 0 0.4 0.4 {layer=4}
 T {5 uA} 150 1575 0 0 0.2 0.2 {}
 T {5 uA} 650 1575 0 0 0.2 0.2 {}
@@ -229,10 +229,10 @@ C {devices/lab_pin.sym} 570 120 2 0 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 -60 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 60 0 0 {name=l10 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 500 180 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1100 -120 0 0 {name=rsr
+C {sg13g2_pr/rsil.sym} 1100 -120 0 0 {name=rsr
 w=0.5u
-l=9.4u
-model=rppd
+l=392u
+model=rsil
 body=vss
 spiceprefix=X
 b=0
@@ -575,3 +575,32 @@ C {sg13g2_pr/cap_cmim.sym} 2850 340 2 1 {name=cfp32 model=cap_cmim w=70u l=70u m
 C {sg13g2_pr/cap_cmim.sym} 2950 340 2 1 {name=cfp33 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1810 280 0 0 {name=l102 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1810 400 0 0 {name=l103 sig_type=std_logic lab=vbp}
+N 950 970 950 940 {lab=vcn}
+N 950 1030 950 1060 {lab=vss}
+N 1050 970 1050 940 {lab=vcn}
+N 1050 1030 1050 1060 {lab=vss}
+N 1150 970 1150 940 {lab=vcn}
+N 1150 1030 1150 1060 {lab=vss}
+N 1250 970 1250 940 {lab=vcn}
+N 1250 1030 1250 1060 {lab=vss}
+N 910 940 1250 940 {lab=vcn}
+N 910 1060 1250 1060 {lab=vss}
+N 3150 970 3150 940 {lab=vbn}
+N 3150 1030 3150 1060 {lab=vss}
+N 3250 970 3250 940 {lab=vbn}
+N 3250 1030 3250 1060 {lab=vss}
+N 3350 970 3350 940 {lab=vbn}
+N 3350 1030 3350 1060 {lab=vss}
+N 3110 940 3350 940 {lab=vbn}
+N 3110 1060 3350 1060 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 950 1000 0 0 {name=cfcn5 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 1000 0 0 {name=cfcn6 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1150 1000 0 0 {name=cfcn7 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 1000 0 0 {name=cfcn8 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 910 940 0 0 {name=l104 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 910 1060 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3150 1000 0 0 {name=cfn4 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3250 1000 0 0 {name=cfn5 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3350 1000 0 0 {name=cfn6 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3110 940 0 0 {name=l106 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3110 1060 0 0 {name=l107 sig_type=std_logic lab=vss}
