@@ -13,7 +13,7 @@ two to four times the gate current of an on slice out of in.} -80 -670 0 0 0.25 
 T {5 uA from bias} 90 -25 0 0 0.2 0.2 {}
 T {one of mnr's five fingers, 1 uA} 90 135 0 0 0.2 0.2 {}
 T {four 1 um fingers, long for matching} 90 295 0 0 0.2 0.2 {}
-T {0.6 uA into the replica at k = 8} 90 455 0 0 0.2 0.2 {}
+T {0.8 uA into the replica at k = 8} 90 455 0 0 0.2 0.2 {}
 T {one leg per slice, on while its en is low} 420 -700 0 0 0.4 0.4 {layer=4}
 T {switch} 550 -505 0 0 0.2 0.2 {}
 T {0.2 uA leg} 870 -505 0 0 0.2 0.2 {}
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 0 260 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 380 0 0 {name=l11 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 70 320 2 0 {name=l12 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 480 0 0 {name=mpb
-l=4u
+l=3u
 w=2u
 ng=2
 m=1

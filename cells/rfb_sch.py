@@ -71,7 +71,7 @@ def schematic():
     sheet.mos("nmos", "mnr", -20, 0, "ib", "ib", "vss", "vss", "5u", "4u", 5, "5 uA from bias")
     sheet.mos("nmos", "mns", -20, 160, "pg", "ib", "vss", "vss", "1u", "4u", 1, "one of mnr's five fingers, 1 uA")
     sheet.mos("pmos", "mpr", -20, 320, "pg", "pg", "vdd", "vdd", "4u", "4u", 4, "four 1 um fingers, long for matching")
-    sheet.mos("pmos", "mpb", -20, 480, "g", "pg", "vdd", "vdd", "2u", "4u", 2, "0.6 uA into the replica at k = 8")
+    sheet.mos("pmos", "mpb", -20, 480, "g", "pg", "vdd", "vdd", "2u", "3u", 2, "0.8 uA into the replica at k = 8")
 
     # slice legs
     sheet.title("one leg per slice, on while its en is low", 420, -700)
