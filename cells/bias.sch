@@ -22,7 +22,8 @@ T {1 MOhm} 1720 -25 0 0 0.2 0.2 {}
 T {thirty-three make 242 pF to vdd,
 R C^2 held at 6e-14 s F} 2970 -25 0 0 0.2 0.2 {}
 T {MCF cascode gate line} 3120 -380 0 0 0.4 0.4 {layer=4}
-T {sets the fold node near vdd - 0.25 V} 3350 -25 0 0 0.2 0.2 {}
+T {fold near vdd - 0.27 V, shares the
+headroom of MF and MCF at slow_cold} 3350 -25 0 0 0.2 0.2 {}
 T {5 uA} 3350 95 0 0 0.2 0.2 {}
 T {1.1 MOhm} 3820 -25 0 0 0.2 0.2 {}
 T {two make 15 pF} 4370 -25 0 0 0.2 0.2 {}
@@ -35,7 +36,8 @@ T {5.4 MOhm, MCI gate noise reaches
 the fold through MI's ro} 620 775 0 0 0.2 0.2 {}
 T {eight make 59 pF} 1370 775 0 0 0.2 0.2 {}
 T {ML gate line} 2120 420 0 0 0.4 0.4 {layer=4}
-T {5 uA} 2350 775 0 0 0.2 0.2 {}
+T {6 uA, ML at 25 uA for the
+fold pole at slow_cold} 2350 775 0 0 0.2 0.2 {}
 T {1/4 of ML} 2350 895 0 0 0.2 0.2 {}
 T {6 MOhm} 2820 775 0 0 0.2 0.2 {}
 T {six make 44 pF} 3470 775 0 0 0.2 0.2 {}
@@ -286,7 +288,7 @@ C {devices/lab_pin.sym} 2010 -60 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2010 60 0 0 {name=l23 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3180 0 0 0 {name=mpc
 l=2u
-w=1.8u
+w=1.74u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -375,7 +377,7 @@ C {devices/lab_pin.sym} 910 740 0 0 {name=l47 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 910 860 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2180 800 0 0 {name=mp1
 l=2u
-w=5u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos

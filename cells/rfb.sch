@@ -34,13 +34,13 @@ T {one MI finger} 1290 135 0 0 0.2 0.2 {}
 T {feedback chain, source on in} 1700 -700 0 0 0.4 0.4 {layer=4}
 T {W/L 0.0015 in all} 1810 -505 0 0 0.2 0.2 {}
 T {level shift} 2300 -700 0 0 0.4 0.4 {layer=4}
-T {out sits 70 mV above the chain's upper end to keep ML
+T {out sits 75 mV above the chain's upper end to keep ML
 saturated at fast_hot. The sink current comes from out through
 the slices that are on, so it is kept small against ML's 21 uA,
 or one slice alone at k = 1 runs MF out of headroom.} 2300 -670 0 0 0.25 0.25 {}
-T {33 kOhm, tracks the locked corners
+T {30 kOhm, tracks the locked corners
 within 3%} 2400 -25 0 0 0.2 0.2 {}
-T {2.1 uA from the ML line} 2470 140 0 0 0.2 0.2 {}
+T {2.5 uA from the ML line} 2470 140 0 0 0.2 0.2 {}
 N 0 -30 0 -60 {lab=ib}
 N 0 30 0 60 {lab=vss}
 N 0 0 70 0 {lab=vss}
@@ -716,7 +716,7 @@ C {devices/lab_pin.sym} 1720 660 0 0 {name=l166 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1790 600 2 0 {name=l167 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 2380 0 0 0 {name=rls
 w=0.5u
-l=2390u
+l=2140u
 model=rsil
 body=vss
 spiceprefix=X

@@ -114,10 +114,10 @@ def schematic():
 
     # level shift
     sheet.title("level shift", 2300, -700)
-    sheet.text("out sits 70 mV above the chain's upper end to keep ML\nsaturated at fast_hot. The sink current comes from out through\nthe slices that are on, so it is kept small against ML's 21 uA,\nor one slice alone at k = 1 runs MF out of headroom.", 2300, -670)
-    sheet.rsil("rls", 2380, 0, "out", "ols", "0.5u", "2390u", "33 kOhm, tracks the locked corners\nwithin 3%")
+    sheet.text("out sits 75 mV above the chain's upper end to keep ML\nsaturated at fast_hot. The sink current comes from out through\nthe slices that are on, so it is kept small against ML's 21 uA,\nor one slice alone at k = 1 runs MF out of headroom.", 2300, -670)
+    sheet.rsil("rls", 2380, 0, "out", "ols", "0.5u", "2140u", "30 kOhm, tracks the locked corners\nwithin 3%")
     sheet.mos("nmos", "mls", 2360, 120, "ols", "vbn", "vss", "vss", "6u", "6u", 1)
-    sheet.text("2.1 uA from the ML line", 2470, 140, 0.2)
+    sheet.text("2.5 uA from the ML line", 2470, 140, 0.2)
 
     pins = [f"C {{devices/{kind}.sym}} -500 {-400 + 40 * n} 0 0 {{name=p{n + 1} lab={net}}}"
             for n, (kind, net) in enumerate(PINS)]
