@@ -13,7 +13,7 @@ two to four times the gate current of an on slice out of in.} -80 -670 0 0 0.25 
 T {5 uA from bias} 90 -25 0 0 0.2 0.2 {}
 T {one of mnr's five fingers, 1 uA} 90 135 0 0 0.2 0.2 {}
 T {four 1 um fingers, long for matching} 90 295 0 0 0.2 0.2 {}
-T {0.6 uA into the replica at k = 8} 90 455 0 0 0.2 0.2 {}
+T {0.8 uA into the replica at k = 8} 90 455 0 0 0.2 0.2 {}
 T {one leg per slice, on while its en is low} 420 -700 0 0 0.4 0.4 {layer=4}
 T {switch} 550 -505 0 0 0.2 0.2 {}
 T {0.2 uA leg} 870 -505 0 0 0.2 0.2 {}
@@ -22,9 +22,9 @@ T {An on group's switch leaks gate current into in, which the chain
 carries in reverse. These legs keep the CSA baseline, and with it
 ML's saturation, at fast_hot with CF = 8 pF.} 420 730 0 0 0.25 0.25 {}
 T {inverter} 230 855 0 0 0.2 0.2 {}
-T {0.12 uA, 1 pF group} 870 855 0 0 0.2 0.2 {}
-T {0.25 uA, 2 pF group} 870 1155 0 0 0.2 0.2 {}
-T {0.5 uA, 4 pF group} 870 1455 0 0 0.2 0.2 {}
+T {0.5 uA, 1 pF group} 870 855 0 0 0.2 0.2 {}
+T {1 uA, 2 pF group} 870 1155 0 0 0.2 0.2 {}
+T {2 uA, 4 pF group} 870 1455 0 0 0.2 0.2 {}
 T {gate replica} 1180 -700 0 0 0.4 0.4 {layer=4}
 T {xma is 150 copies of a chain device side by side, and xmb is one
 5 um finger of MI, at a quarter of MI's current density for k = 8.
@@ -34,11 +34,13 @@ T {one MI finger} 1290 135 0 0 0.2 0.2 {}
 T {feedback chain, source on in} 1700 -700 0 0 0.4 0.4 {layer=4}
 T {W/L 0.0015 in all} 1810 -505 0 0 0.2 0.2 {}
 T {level shift} 2300 -700 0 0 0.4 0.4 {layer=4}
-T {out sits 90 mV above the chain's upper end to keep ML
-saturated at fast_hot.} 2300 -670 0 0 0.25 0.25 {}
-T {9 kOhm, tracks the locked corners
+T {out sits 75 mV above the chain's upper end to keep ML
+saturated at fast_hot. The sink current comes from out through
+the slices that are on, so it is kept small against ML's 21 uA,
+or one slice alone at k = 1 runs MF out of headroom.} 2300 -670 0 0 0.25 0.25 {}
+T {30 kOhm, tracks the locked corners
 within 3%} 2400 -25 0 0 0.2 0.2 {}
-T {10 uA from the ML line} 2470 140 0 0 0.2 0.2 {}
+T {2.5 uA from the ML line} 2470 140 0 0 0.2 0.2 {}
 N 0 -30 0 -60 {lab=ib}
 N 0 30 0 60 {lab=vss}
 N 0 0 70 0 {lab=vss}
@@ -230,7 +232,7 @@ C {devices/lab_pin.sym} 0 260 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 380 0 0 {name=l11 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 70 320 2 0 {name=l12 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 480 0 0 {name=mpb
-l=4u
+l=3u
 w=2u
 ng=2
 m=1
@@ -470,9 +472,9 @@ C {devices/lab_pin.sym} 460 820 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 460 940 0 0 {name=l91 sig_type=std_logic lab=cs0}
 C {devices/lab_pin.sym} 530 880 2 0 {name=l92 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 880 0 0 {name=mcu0
-l=10u
-w=1u
-ng=1
+l=5u
+w=2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -519,8 +521,8 @@ C {devices/lab_pin.sym} 460 1240 0 0 {name=l107 sig_type=std_logic lab=cs1}
 C {devices/lab_pin.sym} 530 1180 2 0 {name=l108 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 1180 0 0 {name=mcu1
 l=5u
-w=1u
-ng=1
+w=4u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -567,8 +569,8 @@ C {devices/lab_pin.sym} 460 1540 0 0 {name=l123 sig_type=std_logic lab=cs2}
 C {devices/lab_pin.sym} 530 1480 2 0 {name=l124 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 1480 0 0 {name=mcu2
 l=5u
-w=2u
-ng=2
+w=8u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -714,7 +716,7 @@ C {devices/lab_pin.sym} 1720 660 0 0 {name=l166 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1790 600 2 0 {name=l167 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 2380 0 0 0 {name=rls
 w=0.5u
-l=643u
+l=2140u
 model=rsil
 body=vss
 spiceprefix=X
@@ -725,8 +727,8 @@ C {devices/lab_pin.sym} 2380 -60 0 0 {name=l168 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2380 60 0 0 {name=l169 sig_type=std_logic lab=ols}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 120 0 0 {name=mls
 l=6u
-w=30u
-ng=6
+w=6u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
