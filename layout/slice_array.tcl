@@ -6,12 +6,18 @@ set size(mci)  {100 0.5  20}
 set size(mf)   {160 0.75 32}
 set size(mcf)  {60  0.5  12}
 set size(ml)   {60  6    12}
-set size(msp)  {40  0.13 8}
+set size(msp)  {80  0.13 16}
 set size(msn)  {20  0.13 4}
 set size(invp) {1   0.13 1}
 set size(invn) {0.5 0.13 1}
 set rs_w 2
-set rs_l 2.6
+set rs_l 108
+
+# rs in straight segments, side by side
+# LVS adds the series segments back into one rs. A bent rsil that no PCell
+# drew extracts longer than drawn, so every segment is kept straight.
+set rs_parts 8
+set rs_pitch 3.0
 
 set order {6 4 2 0 1 3 5 7}
 set gds build/layout/slice_array.gds
@@ -137,13 +143,8 @@ set c_msp  [device pmos msp]
 set c_msn  [device nmos msn]
 set c_invp [device pmos invp 1 0]
 set c_invn [device nmos invn 1 0]
-set c_rs   [magic::gencell_makecell sg13g2::rppd w $rs_w l $rs_l bar 0 guard 0]
-
-# mark the resistor body for extraction, which Magic does not write itself
-load $c_rs
-property MASKHINTS_EXTBLOCK [format "%.3f %.3f %.3f %.3f" \
-    [expr {-$rs_w / 2.0 - 0.18}] [expr {-$rs_l / 2.0 - 0.61}] \
-    [expr {$rs_w / 2.0 + 0.18}] [expr {$rs_l / 2.0 + 0.61}]]
+set rs_seg [expr {double($rs_l) / $rs_parts}]
+set c_rs   [magic::gencell_makecell sg13g2::rsil w $rs_w l $rs_seg bar 0 guard 0]
 
 # slice pitch from the widest row, ML drawn as two half devices
 set widest 0
@@ -159,6 +160,8 @@ foreach key {mi mci mf mcf ml msp msn} {
     lassign [fingers $key] p nf fw
     set half($key) [expr {$fw / 2 + 0.37}]
 }
+set half(rs) [expr {$rs_seg / 2 + 0.5}]
+set half(f) [expr {max($half(msn), $half(rs))}]
 set channel 2.2
 
 # rows from the top edge down
@@ -176,8 +179,8 @@ set y_d    [expr {$y_pt1 - 0.9 - $half(ml)}]
 set y_vbn  [expr {$y_d - $half(ml) - $channel / 2}]
 set y_e    [expr {$y_d - 2 * $half(ml) - $channel}]
 set y_pt2  [expr {$y_e - $half(ml) - 0.8}]
-set y_f    [expr {$y_pt2 - 1.2 - $half(msn)}]
-set y_g    [expr {$y_f - $half(msn) - $channel - $half(mci)}]
+set y_f    [expr {$y_pt2 - 1.2 - $half(f)}]
+set y_g    [expr {$y_f - $half(f) - $channel - $half(mci)}]
 set y_vcn  [expr {$y_g - $half(mci) - $channel / 2}]
 set y_pt3  [expr {$y_vcn - 1.6}]
 set y_h    [expr {$y_pt3 - 1.0 - $half(mi)}]
@@ -194,7 +197,7 @@ set x_lsrc  6.0
 set x_vsw   [expr {$x_small + 1.0 + max([lindex [fingers msp] 1] * [lindex [fingers msp] 0], \
     [lindex [fingers msn] 1] * [lindex [fingers msn] 0]) / 2 + 0.44}]
 set x_rs    [expr {$x_vsw + 2.5}]
-set x_src   [expr {$x_rs + 0.5}]
+set x_src   [expr {$x_rs + ($rs_parts - 1) * $rs_pitch}]
 set x_dri   [expr {$xc - 2}]
 set x_fold  [expr {$xc + 2}]
 set x_out   [expr {$xc + 4}]
@@ -213,7 +216,9 @@ place $c_ml $xc $y_d
 place $c_ml $xc $y_e
 place $c_invn $x_inv $y_f
 place $c_msn $x_small $y_f
-place $c_rs $x_rs $y_f
+for {set i 0} {$i < $rs_parts} {incr i} {
+    place $c_rs [expr {$x_rs + $i * $rs_pitch}] $y_f
+}
 place $c_mci $xc $y_g
 place $c_mi $xc $y_h
 
@@ -309,19 +314,28 @@ rect m2 $x_d [expr {$yj - 0.15}] [expr {$x_small + 0.15}] [expr {$yj + 0.15}]
 stack $x_d $yj 2 4
 
 # resistor between vsw and src
-set r_top [expr {$y_f + $rs_l / 2.0 + 0.24}]
-set r_bot [expr {$y_f - $rs_l / 2.0 - 0.24}]
-pad via2 [expr {$x_rs - 0.5}] $r_top 0.2 0.2
-rect m3 [expr {$x_vsw - 0.3}] [expr {$r_top - 0.2}] [expr {$x_rs - 0.3}] [expr {$r_top + 0.2}]
+# Join the segment heads on Metal2, bottom and top in turn, so that both ends
+# of the chain come out on top, under the vsw and src lines.
+set r_top [expr {$y_f + $rs_seg / 2 + 0.2}]
+set r_bot [expr {$y_f - $rs_seg / 2 - 0.2}]
+for {set i 0} {$i < $rs_parts - 1} {incr i} {
+    set x [expr {$x_rs + $i * $rs_pitch}]
+    set y [expr {$i % 2 ? $r_top : $r_bot}]
+    rect m2 [expr {$x - 0.93}] [expr {$y - 0.15}] [expr {$x + $rs_pitch + 0.93}] [expr {$y + 0.15}]
+}
+foreach x [list $x_rs $x_src] {
+    pad m2 $x $r_top
+    pad via2 $x $r_top 0.2 0.2
+    pad m3 $x $r_top
+}
+rect m3 [expr {$x_vsw - 0.3}] [expr {$r_top - 0.3}] $x_rs [expr {$r_top + 0.3}]
 tap $x_vsw $r_top
-pad via2 $x_src $r_bot 0.2 0.2
-pad m3 $x_src $r_bot
-tap $x_src $r_bot
+tap $x_src $r_top
 
 # local nets on Metal4
 vline $x_vsw [expr {$y_a - 0.9}] $r_top
 tap $x_vsw [expr {$y_a - 0.9}]
-vline $x_src [expr {$y_b + 0.9}] $r_bot
+vline $x_src [expr {$y_b + 0.9}] $r_top
 tap $x_src [expr {$y_b + 0.9}]
 vline $x_lsrc [expr {$y_d + 0.9}] [expr {$y_f - 0.9}]
 foreach y [list $y_d $y_e] { tap $x_lsrc [expr {$y + 0.9}] }
