@@ -30,7 +30,7 @@ while not iterator.at_end():
         view.set_layer_properties(iterator, props)
     iterator.next()
 
-# write a small picture, the array is about 4.5 times wider than tall
+# write a small picture, the array is about four times wider than tall
 print(f"drawing {gds}")
-view.save_image(png, 1800, 420)
+view.save_image(png, 1800, 450)
 print(f"wrote {png} ({os.path.getsize(png) // 1024} kB)")
