@@ -10,7 +10,7 @@ T {diode for the 5 uA bias input} 150 -25 0 0 0.2 0.2 {}
 T {16 kOhm, 40 times xrs} 120 95 0 0 0.2 0.2 {}
 T {sink gate filter} 520 -420 0 0 0.4 0.4 {layer=4}
 T {Noise on the sink gate passes to out at every frequency below
-the last pole, so the filter corner is held at about 150 Hz.
+the last pole, so the filter corner is held near 50 Hz.
 The pseudo-resistors stay below 150 MOhm to keep the gate
 leakage of xms from moving the bias by more than a few mV.} 520 -390 0 0 0.25 0.25 {}
 T {pseudo-resistor near threshold,
@@ -19,7 +19,7 @@ T {pseudo-resistor near threshold,
 about 30 MOhm} 750 95 0 0 0.2 0.2 {}
 T {start-up diode, off once the gate
 has charged} 1250 -25 0 0 0.2 0.2 {}
-T {5 pF, three make 15 pF} 1920 -25 0 0 0.2 0.2 {}
+T {15 pF, three make 45 pF} 1920 -25 0 0 0.2 0.2 {}
 T {follower} 2220 -420 0 0 0.4 0.4 {layer=4}
 T {weak inversion, VGS 0.26 V at 220 uA} 2450 -145 0 0 0.2 0.2 {}
 T {weak inversion, saturated down to
@@ -27,8 +27,8 @@ T {weak inversion, saturated down to
 T {400 Ohm, cuts the gate noise gain
 to about 0.2} 2420 95 0 0 0.2 0.2 {}
 T {last RC, with the 10 pF chip load} 2820 -420 0 0 0.4 0.4 {layer=4}
-T {3.3 kOhm, R4 (Cout + 10 pF) = 230 ns} 3020 -25 0 0 0.2 0.2 {}
-T {7.5 pF, eight make Cout = 60 pF} 4020 -25 0 0 0.2 0.2 {}
+T {1.8 kOhm, R4 (Cout + 10 pF) = 234 ns} 3020 -25 0 0 0.2 0.2 {}
+T {15 pF, eight make Cout = 120 pF} 4020 -25 0 0 0.2 0.2 {}
 N 0 0 70 0 {lab=vss}
 N 0 -30 0 -60 {lab=ib}
 N 0 30 0 60 {lab=degd}
@@ -141,9 +141,9 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l13 sig_type=std_logic lab=gs}
 C {devices/lab_pin.sym} 1170 0 2 0 {name=l14 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1100 -60 0 0 {name=l15 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1100 60 0 0 {name=l16 sig_type=std_logic lab=gs}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=cfa model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=cfb model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=cfc model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=cfa model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=cfb model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=cfc model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -60 0 0 {name=l17 sig_type=std_logic lab=gs}
 C {devices/lab_pin.sym} 1560 60 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -120 0 0 {name=mf
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 2300 60 0 0 {name=l25 sig_type=std_logic lab=deg}
 C {devices/lab_pin.sym} 2300 180 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 2900 0 0 0 {name=r4
 w=0.5u
-l=243u
+l=131u
 model=rsil
 body=vss
 spiceprefix=X
@@ -190,13 +190,13 @@ m=1
 }
 C {devices/lab_pin.sym} 2900 -60 0 0 {name=l27 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 2900 60 0 0 {name=l28 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 3200 0 0 0 {name=coa model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=cob model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=coc model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=cod model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=coe model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3700 0 0 0 {name=cof model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3800 0 0 0 {name=cog model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=coh model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 0 0 0 {name=coa model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=cob model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=coc model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=cod model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=coe model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3700 0 0 0 {name=cof model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3800 0 0 0 {name=cog model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=coh model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3160 -60 0 0 {name=l29 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3160 60 0 0 {name=l30 sig_type=std_logic lab=vss}

@@ -18,7 +18,7 @@ T {large area against 1/f, weak
 inversion} 1150 95 0 0 0.2 0.2 {}
 T {bias and tail} -80 520 0 0 0.4 0.4 {layer=4}
 T {diode for the 5 uA bias input} 150 335 0 0 0.2 0.2 {}
-T {tail, 160 uA} 850 335 0 0 0.2 0.2 {}
+T {tail, 300 uA} 850 335 0 0 0.2 0.2 {}
 T {class AB drive of the sink} 1420 -420 0 0 0.4 0.4 {layer=4}
 T {The summing node step asks for several hundred uA
 into C2 and R3, so the sink gate follows the first
@@ -29,12 +29,27 @@ T {2 pF coupling} 1620 95 0 0 0.2 0.2 {}
 T {pseudo-resistor near threshold,
 about 30 MOhm} 1650 335 0 0 0.2 0.2 {}
 T {compensation} 1840 -200 0 0 0.4 0.4 {layer=4}
-T {nulling resistor, 1.4 kOhm} 2020 -25 0 0 0.2 0.2 {}
-T {Miller cap, half of 10.8 pF} 2120 215 0 0 0.2 0.2 {}
+T {triode nulling device, about 0.9 kOhm} 2020 -25 0 0 0.2 0.2 {}
+T {Miller cap, half of 18 pF} 2120 215 0 0 0.2 0.2 {}
+T {nulling bias} 1840 520 0 0 0.4 0.4 {layer=4}
+T {mz sees the VSG of mzr, and mr5 runs at the current density
+of m5, so mz's channel conductance follows gm of m5 over
+process, supply and temperature. A fixed resistor that was
+right at the sign-off corners left 50 degrees at fast, hot,
+1.26 V with slow passives.} 1840 550 0 0 0.25 0.25 {}
+T {m5 at 1/10} 2050 695 0 0 0.2 0.2 {}
+T {one finger of mz, strong inversion} 2050 815 0 0 0.2 0.2 {}
+T {copy of the bias input} 2050 935 0 0 0.2 0.2 {}
+N 1900 720 1900 780 {lab=rep}
+N 1900 840 1900 900 {lab=rz}
+N 1900 960 1900 990 {lab=vss}
+N 1900 690 1970 690 {lab=vdd}
+N 1900 810 1970 810 {lab=vdd}
+N 1900 930 1970 930 {lab=vss}
 T {output stage} 2420 -420 0 0 0.4 0.4 {layer=4}
 T {weak inversion, saturated with
 0.19 V across} 2650 -25 0 0 0.2 0.2 {}
-T {sink, 46 uA at rest} 2650 95 0 0 0.2 0.2 {}
+T {sink, 52 uA at rest} 2650 95 0 0 0.2 0.2 {}
 N 400 0 470 0 {lab=vdd}
 N 400 120 470 120 {lab=vss}
 N 400 -30 400 -60 {lab=vdd}
@@ -59,6 +74,7 @@ N 1500 360 1570 360 {lab=ib}
 N 1500 330 1500 300 {lab=ib}
 N 1500 390 1500 420 {lab=gn}
 N 1900 -30 1900 -60 {lab=fb}
+N 1900 0 1950 0 {lab=vdd}
 N 1900 30 1900 60 {lab=cz}
 N 1900 210 1900 180 {lab=cz}
 N 2000 210 2000 180 {lab=cz}
@@ -80,8 +96,8 @@ C {devices/iopin.sym} -500 -140 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -500 -100 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 0 0 0 {name=m3
 l=1u
-w=1200u
-ng=120
+w=2000u
+ng=200
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -90,8 +106,8 @@ C {devices/lab_pin.sym} 360 0 0 0 {name=l1 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 470 0 2 0 {name=l2 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 120 0 0 {name=m1
 l=2u
-w=800u
-ng=80
+w=1330u
+ng=133
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -103,8 +119,8 @@ C {devices/lab_pin.sym} 400 60 0 0 {name=l6 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 400 180 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 0 0 0 {name=m4
 l=1u
-w=1200u
-ng=120
+w=2000u
+ng=200
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -113,8 +129,8 @@ C {devices/lab_pin.sym} 960 0 0 0 {name=l8 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1070 0 2 0 {name=l9 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 120 0 0 {name=m2
 l=2u
-w=800u
-ng=80
+w=1330u
+ng=133
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -138,8 +154,8 @@ C {devices/lab_pin.sym} 0 300 0 0 {name=l17 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 0 420 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 360 0 0 {name=mt
 l=2u
-w=260u
-ng=52
+w=430u
+ng=86
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -163,19 +179,20 @@ C {devices/lab_pin.sym} 1460 360 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1570 360 2 0 {name=l26 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1500 300 0 0 {name=l27 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1500 420 0 0 {name=l28 sig_type=std_logic lab=gn}
-C {sg13g2_pr/rsil.sym} 1900 0 0 0 {name=rz
-w=0.5u
-l=105u
-model=rsil
-body=vss
-spiceprefix=X
-b=0
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=mz
+l=0.5u
+w=36u
+ng=18
 m=1
+model=sg13_lv_pmos
+spiceprefix=X
 }
+C {devices/lab_pin.sym} 1860 0 0 0 {name=l40 sig_type=std_logic lab=rz}
+C {devices/lab_pin.sym} 1950 0 2 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 -60 0 0 {name=l29 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1900 60 0 0 {name=l30 sig_type=std_logic lab=cz}
-C {sg13g2_pr/cap_cmim.sym} 1900 240 0 0 {name=cca model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2000 240 0 0 {name=ccb model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 240 0 0 {name=cca model=cap_cmim w=77.5u l=77.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 240 0 0 {name=ccb model=cap_cmim w=77.5u l=77.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1860 180 0 0 {name=l31 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 1860 300 0 0 {name=l32 sig_type=std_logic lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2480 0 0 0 {name=m5
@@ -201,3 +218,37 @@ C {devices/lab_pin.sym} 2570 120 2 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2500 -60 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2500 60 0 0 {name=l38 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2500 180 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 690 0 0 {name=mr5
+l=0.5u
+w=60u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1860 690 0 0 {name=l42 sig_type=std_logic lab=rep}
+C {devices/lab_pin.sym} 1970 690 2 0 {name=l43 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1900 660 0 0 {name=l44 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1900 750 0 0 {name=l45 sig_type=std_logic lab=rep}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 810 0 0 {name=mzr
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1860 810 0 0 {name=l46 sig_type=std_logic lab=rz}
+C {devices/lab_pin.sym} 1970 810 2 0 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1900 870 0 0 {name=l48 sig_type=std_logic lab=rz}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 930 0 0 {name=mzs
+l=2u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1860 930 0 0 {name=l49 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1970 930 2 0 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1900 990 0 0 {name=l51 sig_type=std_logic lab=vss}
