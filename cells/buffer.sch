@@ -27,8 +27,8 @@ T {weak inversion, saturated down to
 T {400 Ohm, cuts the gate noise gain
 to about 0.2} 2420 95 0 0 0.2 0.2 {}
 T {last RC, with the 10 pF chip load} 2820 -420 0 0 0.4 0.4 {layer=4}
-T {1.8 kOhm, R4 (Cout + 10 pF) = 234 ns} 3020 -25 0 0 0.2 0.2 {}
-T {15 pF, eight make Cout = 120 pF} 4020 -25 0 0 0.2 0.2 {}
+T {1.46 kOhm, R4 (Cout + 10 pF) = 234 ns} 3020 -25 0 0 0.2 0.2 {}
+T {18.75 pF, eight make Cout = 150 pF} 4020 -25 0 0 0.2 0.2 {}
 N 0 0 70 0 {lab=vss}
 N 0 -30 0 -60 {lab=ib}
 N 0 30 0 60 {lab=degd}
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 2300 60 0 0 {name=l25 sig_type=std_logic lab=deg}
 C {devices/lab_pin.sym} 2300 180 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 2900 0 0 0 {name=r4
 w=0.5u
-l=131u
+l=106u
 model=rsil
 body=vss
 spiceprefix=X
@@ -190,13 +190,13 @@ m=1
 }
 C {devices/lab_pin.sym} 2900 -60 0 0 {name=l27 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 2900 60 0 0 {name=l28 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 3200 0 0 0 {name=coa model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=cob model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=coc model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=cod model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=coe model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3700 0 0 0 {name=cof model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3800 0 0 0 {name=cog model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=coh model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 0 0 0 {name=coa model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=cob model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=coc model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=cod model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=coe model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3700 0 0 0 {name=cof model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3800 0 0 0 {name=cog model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=coh model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3160 -60 0 0 {name=l29 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3160 60 0 0 {name=l30 sig_type=std_logic lab=vss}
