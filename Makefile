@@ -63,10 +63,14 @@ crossings: netlist
 	cp build/signoff/crossings/spec/values.csv runs/crossings.csv
 	python3 crossings/table.py $(CROSSINGS) runs/crossings.csv > runs/crossings_by_corner.md
 
+# ngspice falls back to a transient op silently when the operating point
+# fails, so every run log of the sign-off is searched for it.
 test: netlist layout
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run signoff/slice_array.toml
+	@echo "checking that every operating point converged"
+	@! grep -l 'Transient op started' build/signoff/*/spec/*/*/run.log
 
 # slice array layout from the kit's Magic generators
 MAGIC = magic -dnull -noconsole \
