@@ -70,7 +70,8 @@ test: netlist layout
 	signoff run $(CONFIG)
 	signoff run signoff/slice_array.toml
 	@echo "checking that every operating point converged"
-	@! grep -l 'Transient op started' build/signoff/*/spec/*/*/run.log
+	@logs=$$(ls build/signoff/woodstack/spec/*/*/run.log build/signoff/slice_array/spec/*/*/run.log) && \
+	! grep -l 'Transient op started' $$logs
 
 # slice array layout from the kit's Magic generators
 MAGIC = magic -dnull -noconsole \
