@@ -102,3 +102,143 @@ belong to the next step of the work and are listed in ``signoff/pending``.
        is wide, so its VGS is near 0.26 V. The case is kept as a row.
      - Row ``linearity_lowcap``: ``linearity`` at slow_cold with every charge
        raised by 1.1/0.9.
+
+Review of the first landing
+---------------------------
+
+Findings L1 to L10 come from a review of the first landing that ran its decks at
+the three sign-off corners and ten crossings (Design review of the channel plan,
+section Review of the first landing). Figures in the last column name the run.
+"Whole run" is ``signoff run signoff/woodstack.toml`` on the final design, with
+the slice array extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - ENC 240.8 e- at fast_hot and 248.9 e- at ff, 1.14 V, 85 C, passives
+       wcs, before extraction.
+     - margin below 5% on ``enc``
+     - C1 about 52 pF with a smaller R2, C3 about 120 pF and Cout about
+       150 pF against R3 and R4, MF degeneration in rsil, a wider MF power
+       switch and more filter capacitance on the ML and MCI lines.
+     - Whole run, extracted array: 180.1, 162.5 and 210.4 e- at tt,
+       slow_cold and fast_hot. The final crossing run is *not yet run*.
+   * - L2
+     - The 10 uA level-shift sink flows through the one slice that is on at
+       k = 1, and MF leaves saturation at full scale.
+     - fails ``linearity`` at k = 1
+     - Sink cut to 2.5 uA through 30 kOhm of rsil (75 mV). At 1.14 V with
+       cap_cmim 10% low the one slice still runs out of MCF headroom.
+     - Whole run: ``linearity`` k = 1 met at every sign-off corner (0.315%
+       FS worst); ``linearity_lowcap`` k = 1 2.49% FS, *missed, pending*.
+   * - L3
+     - MF gate leakage moves the shared vbp line 51 mV between k = 1 and 8
+       at fast_hot.
+     - saturation and gain move with k
+     - vbp filter 1 MOhm with 242 pF instead of 14 MOhm with 66 pF, which
+       keeps R C^2.
+     - ``levels`` at fast_hot: 4.1 mV (schematic).
+   * - L4
+     - Shaper phase margin 49.7 deg at ff, 1.26 V, 85 C, passives wcs.
+     - fails ``shaper_phase_margin`` at a crossing
+     - Triode PMOS nulling device biased from a replica of the OTA output
+       stage. Finding C2 below shows the replica sink in triode at
+       slow_cold.
+     - Whole run: 74.7, 77.8 and 65.5 deg worst at the sign-off corners.
+       The crossing run is *not yet run*.
+   * - L5
+     - Peaking time 0.67 to 1.45 us over the crossings.
+     - fails ``function_peak`` at crossings
+     - None yet. The crossings are listed in ``signoff/pending``.
+     - First-landing crossing run in NOTES.md. Attempts *not yet run*.
+   * - L6
+     - The feedback chain's reset capacity bounds the pulse rate.
+     - other
+     - To be stated in the datasheet.
+     - *not yet run*
+   * - L7
+     - pip refuses to install into Debian's python3.
+     - CI fails on a clean machine
+     - ``.ci/run`` makes ``build/venv`` and installs into it.
+     - ``.ci/run`` with Debian's python3 first on the PATH and an empty HOME.
+   * - L8
+     - The shared filtered lines depart from the per-slice mirror of the
+       specification's slice, unmeasured.
+     - departure not measured
+     - Kept, because the per-slice mirror costs power (see the run).
+     - ``mirror_variant`` at tt on the first-landing circuit: 205.3 e-,
+       2.665 mW and 0.77% against 200.8 e-, 1.841 mW and 0.93%.
+   * - L9
+     - ML with 7 mV and MF with 19 mV of saturation margin.
+     - thin margin
+     - Larger feedback-group legs, MCF line lower, ML line at 6 uA.
+     - ``levels --schematic``: at least 35 mV at rest at every corner and
+       crossing, at least 32 mV at full scale at the sign-off corners.
+   * - L10
+     - Changing ``en`` from 8 to 1 makes a false pulse and settles in
+       milliseconds.
+     - other
+     - To be stated in the datasheet.
+     - *not yet run*
+
+Review of the repairs
+---------------------
+
+The repairs above were reviewed by one reviewer who had the specification, the
+plan and the change (netlists before and after). The reviewer ran own decks
+with the extracted per-slice loads as lumped capacitors. None of these findings
+is fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix asked for
+     - Covered by
+   * - C1
+     - slow_cold, CF = 8 pF, 3.56 pC: the shaped peak at k = 1 is 2.09%
+       below k = 8, because one slice slews into CF and the larger C1.
+     - gain change above 2% at full scale
+     - Less C1 load or more output current per slice, and a full-scale
+       point in the gain bench.
+     - Reviewer's transient decks. *open*
+   * - C2
+     - slow_cold: the OTA replica sink mzs sees 90 mV, in triode, so the
+       nulling device does not track gm of m5 there.
+     - the tracking claim fails
+     - A lower mr5 plus mzr stack.
+     - Reviewer's operating points. *open*
+   * - M1
+     - fast_hot, CF = 8 pF, 0.4 pC: gain change 1.94%.
+     - margin
+     - As C1.
+     - *open*
+   * - M2
+     - fast_hot, k = 8, CF = 8 pF: CSA baseline 0.216 V against the 0.2 V
+       that ML needs.
+     - margin
+     - Check ML directly, or more level shift hot.
+     - *open*
+   * - M3
+     - slow_cold, 3.56 pC: the first RC node falls to 0.417 V.
+     - plan's level missed, no row fails
+     - Confirm the buffer's range by simulation.
+     - ``linearity_lowcap`` k = 8 met at 0.388% FS.
+   * - E1
+     - The extracted array's operating point failed gmin and source stepping
+       at tt, and ngspice's transient op left the filtered lines unsettled
+       (348.6 e- read as ENC).
+     - wrong figures, silently
+     - ``.nodeset`` on the bias lines and channel nodes in the decks, and
+       ``make test`` fails on any transient op in a sign-off run log.
+     - ``make test``.
