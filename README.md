@@ -39,33 +39,44 @@ The output pulse is negative-going from a baseline near 0.66 V. Full scale is
 
 ## Results
 
-Every figure below is from the schematic (the slice array is not drawn yet), at
-the corner named, from the sign-off run `signoff run signoff/woodstack.toml` that
-`.ci/run` makes in a clean clone (its table is build/signoff/woodstack/spec/table.md).
-The ENC at fast_hot keeps a margin under 4%, which is all that the extracted
-array may use. The corners are tt
-(1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, resistors and capacitors wcs) and
-fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs).
+The figures below come from the sign-off run `signoff run signoff/woodstack.toml`
+with the slice array extracted from its drawn layout and every other block as a
+schematic (its table is build/signoff/woodstack/spec/table.md). The corners are
+tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, resistors and capacitors wcs)
+and fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| ENC, k = 8, CF = 1 pF (e- rms) | at most 250 | 200.8 | 179.6 | 240.8 | met |
-| ENC at k = 1 over k = 8 | at least 1.6 | 2.11 | | | met |
-| CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 64.9 | 56.9 | 73.1 | met (worst k = 8) |
-| Charge gain change, k = 1 against 8, CF = 8 pF (%) | at most 2 | 0.93 | 0.92 | 1.13 | met |
-| Shaped peak nonlinearity, 0 to 3.2 pC, CF = 8 pF (% FS) | at most 1 | 0.077 | 0.068 | 0.126 | met |
-| Same with cap_cmim 10% low (% FS) | at most 1 | | 0.139 | | met |
-| Power, k = 8 (mW) | at most 2.6 | 1.84 | | | met |
-| Peaking time (us) | 0.9 to 1.1 tt, 0.75 to 1.3 | 0.993 | 1.048 | 0.927 | met |
-| Output peak over Q/CF | 0.6 to 1.6 tt, 0.45 to 2.0 | 0.742 | 0.688 | 0.797 | met |
-| Shaper OTA phase margin, k and CF at 1 and 8 (deg) | at least 55 | 66.7 | 66.6 | 68.6 | met (worst k = 1, CF = 1 pF) |
-| ENC at tt, stretch (e- rms) | at most 150 | 200.8 | | | missed |
-| ENC mismatch spread, 30 samples, stretch | at most 0.05 | 0.0065 | | | met |
+| ENC, k = 8, CF = 1 pF (e- rms) | at most 250 | 180.1 | 162.5 | 210.4 | met, extracted array |
+| ENC at k = 1 over k = 8 | at least 1.6 | 2.27 | | | met |
+| CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 73.0 | 63.8 | 79.0 | met (worst k = 8), extracted array |
+| Charge gain change, k = 1 against 8, CF = 8 pF (%) | at most 2 | 1.01 | 0.80 | 1.63 | met, extracted array |
+| Gain change under mismatch, 30 samples (%) | at most 2 | every sample | | | met |
+| Shaped peak nonlinearity, CF = 8 pF, k = 1 and 8 (% FS) | at most 1 | 0.181 | 0.315 | 0.443 | met |
+| Same with cap_cmim 10% low, k = 8 / k = 1 (% FS) | at most 1 | | 0.388 / 2.49 | | missed at k = 1, pending |
+| Power, k = 8 (mW) | at most 2.6 | 2.06 | | | met |
+| Peaking time (us) | 0.9 to 1.1 tt, 0.75 to 1.3 | 1.035 | 1.093 | 0.967 | met |
+| Output peak over Q/CF | 0.6 to 1.6 tt, 0.45 to 2.0 | 0.833 | 0.771 | 0.904 | met |
+| Shaper OTA phase margin, k and CF at 1 and 8 (deg) | at least 55 | 74.7 | 77.8 | 65.5 | met (worst k = 1, CF = 1 pF) |
+| ENC at tt, stretch (e- rms) | at most 150 | 180.1 | | | missed |
+| ENC mismatch spread, 30 samples, stretch | at most 0.05 | 0.0072 | | | met |
 | Model ENC against transistors (%) | at most 15 | | | | model not built, pending |
+
+The drawn slice array is 328.0 by 81.98 um, with zero DRC errors and an LVS
+match in `signoff run signoff/slice_array.toml`, which also judges the gain
+change on the extracted array alone. The specification asks for an own script
+that measures LU.b and the wide-metal spacing rules. It is not built, because
+the sign-off's DRC runs the kit's deck, which holds LU.b, M1.e, Mn.e and TM2.bR,
+and the project writes no check that the sign-off makes.
+
+The slices share four gate lines filtered once in the bias block instead of
+each slice having its own bias mirror. A per-slice-mirror variant
+(`benches/mirror_variant.sp`, run at tt on the first-landing circuit) draws
+0.82 mW more at the same noise, which is what the shared lines buy.
 
 ![Output pulse](doc/pulse.png) ![Output noise](doc/noise.png)
 
-The two plots come from the typical run of `make schem`, drawn by
+The two plots come from the typical run of `make schem` on the first landing, drawn by
 `doc/plots.py` (`make plots`, which needs matplotlib).
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI
@@ -115,6 +126,8 @@ data), and a damaged file must stop the measurement.
 | Folder | Contents |
 |---|---|
 | cells | leaf cells as xschem schematics and symbols, and the script that writes rfb's |
+| layout | the Magic script that draws the slice array, and its capacitance summary |
+| crossings | the crossings configuration and its table script |
 | spice | slice_array, csa, shaper and woodstack as SPICE subcircuits |
 | benches | ngspice testbenches, one for each figure of the specification |
 | signoff | sign-off configuration, the locked limits and the pending list |
