@@ -3,8 +3,8 @@
 These notes record the choices behind the port of the slice-based CSA of
 Slice-Based Analog Design (Walker, Ochoa-Ricoux and Abusleme, Section V) to
 SG13G2 at 1.2 V, and every design failure met on the way. Figures name the
-bench that made them. All of them come from the schematic with estimated wire
-loads, because the slice array is not drawn yet.
+bench that made them. Figures before the section Slice array layout come from the first landing, on the schematic with
+estimated wire loads, unless they say otherwise.
 
 ## Channel as built
 
@@ -15,10 +15,10 @@ loads, because the slice array is not drawn yet.
 | fbank | xschem | in out cf0 cf1 cf2 vdd vss | 1 pF fixed, switched groups of 1, 2 and 4 pF |
 | rfb | xschem | in out ib vbn en0..en7 cf0..cf2 vdd vss | ten-device NMOS chain with its source on in, gate replica, one current leg per off slice and per on feedback group, 90 mV level shift |
 | csa | SPICE | in out vbp vcg vcn vbn ibr en0..en7 cf0..cf2 vdd vss | slice_array, fbank, rfb |
-| ota | xschem | inp inn out ib vdd vss | Miller two-stage OTA, class-AB sink, nulling resistor |
-| shaper_net | xschem | csa sum ota rc vss | C1 35 pF, R2 81 kOhm, C2 27.3 pF, R3 4.7 kOhm, C3 48 pF |
+| ota | xschem | inp inn out ib vdd vss | Miller two-stage OTA, class-AB sink, triode PMOS nulling device biased from a replica of the output stage |
+| shaper_net | xschem | csa sum ota rc vss | C1 about 52 pF, C2 about 36 pF (G1 1.43), R2 and R3 in rsil, C3 about 120 pF |
 | shaper | SPICE | csa rc ib vref vdd vss | ota and shaper_net |
-| buffer | xschem | in out ib vdd vss | NMOS follower, filtered sink, R4 3.3 kOhm into Cout 60 pF |
+| buffer | xschem | in out ib vdd vss | NMOS follower, filtered sink, R4 about 1.8 kOhm into Cout about 150 pF |
 | bias | xschem | iref vbp vcg vcn vbn ibo ibb ibr vref vdd vss | reference mirrors, four filtered slice gate lines, current outputs, vref |
 | woodstack | SPICE | in out iref en0..en7 cf0..cf2 vdd vss | the channel |
 
@@ -165,13 +165,38 @@ rfb now sets IF in three ways:
 The ENC row is judged at k = 8, so the k = 1 legs cost no ENC there, and the
 ENC at k = 1 only rises, which helps the `enc_ratio` row.
 
-## Per-slice parasitics
+## Slice array layout
 
-Until the array is drawn, slice_array carries 25 fF per slice on each of the in
-and out trunks and 2 fF of in to out coupling per slice (200 fF, 200 fF and
-16 fF in all). The coupling adds to CF and so to the charge gain at CF = 1 pF.
-Each slice also hangs MI's gate (about 0.3 pF at rest) on in whether it is on or
-off.
+The slice array is drawn by `layout/slice_array.tcl` (`make layout`) from the
+kit's Magic device generators. Each slice is 41.0 um wide and 81.98 um tall,
+and the array is 328.0 by 81.98 um. Slices abut left to right in the order
+6 4 2 0 1 3 5 7. The in, out, vbp, vcg, vcn, vbn, vdd and vss trunks are
+horizontal Metal3 and run straight through every slice. Each en is a Metal4
+pin on the top edge. MI sits at the bottom, with the in trunk below it between
+grounded trunks, so no fold, out or en line crosses in. MI and MF are each one
+multi-finger device centred on the slice axis, so every slice has the same
+centroid across the array, but they are not interdigitated with each other
+inside the slice, which would bring fold and out across the in trunk. The
+108 um rsil degeneration is drawn as eight straight 13.5 um segments in series.
+
+From `signoff extract signoff/slice_array.toml` and `python3 layout/caps.py`:
+
+| Net | Per slice | Array |
+|---|---|---|
+| in | 41.0 fF | 328.0 fF |
+| out | 32.1 fF | 256.8 fF |
+| in to out | 0.000 fF | 0.000 fF |
+
+All wiring adds 3037 fF. The first landing estimated 25 fF, 25 fF and 2 fF per
+slice. Most of the in load is MI's own gate bars.
+
+The extracted array has about a thousand single-finger devices, and its
+operating point failed gmin and source stepping at tt. ngspice then fell back to
+a transient op that left the filtered bias lines unsettled (vcn 0.41 V instead
+of 0.72 V), and the enc bench read 348.6 e-. Every deck now sets `.nodeset` on
+the bias lines and channel nodes, as a line in the supply through the sign-off
+corners' values, and `make test` fails when a sign-off run log shows a
+transient op.
 
 ## Noise at k = 8, CF = 1 pF, tt
 
