@@ -198,7 +198,125 @@ the bias lines and channel nodes, as a line in the supply through the sign-off
 corners' values, and `make test` fails when a sign-off run log shows a
 transient op.
 
-## Noise at k = 8, CF = 1 pF, tt
+## Repairs after the first landing
+
+The changes below answer the review of the first landing (Design review of the
+channel plan, section Review of the first landing) and are entered in
+doc/design_review.rst.
+
+| Block | Change | Reason |
+|---|---|---|
+| rfb | level-shift sink 10 uA to 2.5 uA through 30 kOhm of rsil (75 mV) | the sink flowed through the one slice on at k = 1 |
+| rfb | replica feed mpb 2u/3u (0.8 uA at k = 8), feedback-group legs four times larger | chain capacity at ff and fs, -20 C, and the reverse drop at CF = 8 pF |
+| bias | vbp filter 1 MOhm with 242 pF, MF replica at 1/14.5 | MF gate leakage moved vbp 51 mV with k |
+| bias | MCF line 34 mV lower, ML line at 6 uA, ML and MCI line filters doubled | MF headroom, CSA loop margin at slow_cold, noise |
+| slice | rs in rsil 2u by 108u, MF power switch 80u | degeneration grows hot, where headroom is spare, and switch 1/f noise |
+| ota | triode PMOS nulling device from a replica of m5, Miller capacitance 18 pF, tail 300 uA | the rsil nulling resistor drifted from 1/gm of m5 |
+| shaper_net, buffer | C1 about 52 pF, C3 about 120 pF, Cout about 150 pF, R4 about 1.8 kOhm | noise behind the CSA |
+
+### Noise after the repairs
+
+From the whole sign-off run, extracted array, `python3 -m woodstack.breakdown
+build/signoff/woodstack/spec/enc/CORNER_cf_1_k_8/noise.raw --group`. The array's
+thousand fingers each fall below the listing, so the array is the remainder.
+
+| Source | tt (e- rms) | fast_hot (e- rms) |
+|---|---|---|
+| total | 180.4 | 210.7 |
+| slice array (remainder) | 131.0 | 156.8 |
+| feedback chain | 73.7 | 82.4 |
+| shaper R2 | 64.6 | 68.0 |
+| buffer R4 | 36.4 | 38.4 |
+| OTA loads m4, m3 | 29.3, 27.7 | 31.7, 29.7 |
+| shaper R3 | 26.5 | 27.8 |
+| vbp filter rfp | 16.5 | 25.0 |
+| feedback switch si2 | | 23.0 |
+| OTA pair m2, m1 | 20.1, 19.8 | 22.1, 21.3 |
+| vref filter rfr | 14.1 | 19.0 |
+
+### Saturation margins after the repairs
+
+Slice 0, VDS minus Vdsat in mV, `levels --schematic` at rest and at full scale
+(3.2 pC at CF = 8 pF, once the step has settled).
+
+| Corner | k | CF | MI | MCI | MF | MCF | ML | MF full | MCF full |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 8 | 238 | 463 | 54 | 468 | 182 | 41 | 83 |
+| tt | 8 | 8 | 279 | 414 | 62 | 470 | 178 | 48 | 84 |
+| slow_cold | 1 | 8 | 335 | 375 | 48 | 383 | 279 | 33 | 34 |
+| slow_cold | 8 | 8 | 366 | 339 | 53 | 383 | 278 | 39 | 32 |
+| fast_hot | 1 | 8 | 142 | 539 | 62 | 575 | 48 | 47 | 150 |
+| fast_hot | 8 | 8 | 185 | 486 | 75 | 588 | 35 | 60 | 160 |
+
+At the crossings every device keeps at least 42 mV at rest. At full scale the
+slow-PMOS crossings at 1.14 V run out of MCF headroom (-58 mV at
+ss_114_hot_bcs, -41 mV at ss_114_cold_rwcs_cbcs), which is where linearity at
+k = 1 misses.
+
+### Per-slice mirror variant
+
+`benches/mirror_variant.sp` gives each slice its own 10 uA reference and the
+bias block's four line generators, with one eighth of the filter capacitance
+each. Run at tt on the first-landing circuit (`signoff sim signoff/woodstack.toml
+mirror_variant --corner tt`, schematic): ENC 205.3 e-, power 2.665 mW and gain
+change 0.77%, against 200.8 e-, 1.841 mW and 0.93% with the shared lines. The
+variant is not rerun on the repaired circuit.
+
+### Slice order under a gradient
+
+`benches/gradient.py` (`make corners`) widens every device of a slice by 0.5%
+per slice pitch from the array centre, then compares centre-out placement with
+plain order 0 to 7. At tt on the first-landing slices (schematic):
+
+| k | ENC centre-out | ENC plain | gain change centre-out (%) | gain change plain (%) |
+|---|---|---|---|---|
+| 1 | 424.5 | 427.1 | -0.964 | -0.968 |
+| 2 | 328.2 | 329.7 | -0.293 | -0.299 |
+| 4 | 261.1 | 261.7 | -0.034 | -0.033 |
+| 8 | 200.8 | 200.8 | 0 | 0 |
+
+With no gradient, k = 1 gives 424.1 e- and -0.933%. The gradient run is not
+repeated on the repaired circuit.
+
+## Crossings
+
+`make crossings` runs every row at the 25 crossings of crossings/crossings.toml.
+The table below is of the first landing (schematic, estimated loads), written
+by `crossings/table.py`, worst value over each row's settings. The crossing run
+of the repaired channel is not made yet, and is listed in `signoff/pending`.
+
+| Corner | enc | enc_ratio | csa_phase_margin | gain_change | linearity | power | function_peak_typ | function_peak | function_gain_typ | function_gain | shaper_phase_margin | enc_typ | linearity_lowcap |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 200.8 | 2.112 | 64.94 | 0.9332 | 0.1077 | 1.841 | 0.993 | 0.993 | 0.742 | 0.742 | 66.7 | 200.8 (missed) |  |
+| slow_cold | 179.6 |  | 56.91 | 0.9177 | 0.18 |  |  | 1.048 |  | 0.6882 | 66.58 |  | 1.523 (missed) |
+| fast_hot | 240.8 |  | 73.1 | 1.13 | 0.1256 |  |  | 0.9272 |  | 0.7972 | 68.58 |  |  |
+| ss_114_cold | 179.9 |  | 59.46 | 1.063 | 0.3358 |  |  | 0.8522 |  | 0.749 | 71.98 |  |  |
+| ss_114_cold_bcs | 182.2 |  | 62.62 | 1.332 | 0.8374 |  |  | 0.6774 (missed) |  | 0.8206 | 69.32 |  |  |
+| ss_114_hot | 222.3 |  | 64.25 | 1.111 | 0.9684 |  |  | 1.175 |  | 0.7317 | 73.26 |  |  |
+| ss_114_hot_bcs | 225.7 |  | 67.28 | 1.351 | 1.712 (missed) |  |  | 0.9303 |  | 0.801 | 72.93 |  |  |
+| ss_126_cold | 178.8 |  | 61.19 | 0.9596 | 0.1338 |  |  | 0.8487 |  | 0.7531 | 67.97 |  |  |
+| ss_126_cold_bcs | 180.7 |  | 64.27 | 1.278 | 0.1889 |  |  | 0.6732 (missed) |  | 0.8258 | 69.02 |  |  |
+| ss_126_hot | 221 |  | 64.78 | 1.047 | 0.06877 |  |  | 1.171 |  | 0.7365 | 69.17 |  |  |
+| ss_126_hot_bcs | 224 |  | 67.67 | 1.307 | 0.1413 |  |  | 0.9283 |  | 0.8067 | 72.14 |  |  |
+| ff_114_cold | 189.2 |  | 66.42 | 0.9137 | 0.1216 |  |  | 0.8526 |  | 0.7451 | 64.11 |  |  |
+| ff_114_cold_wcs | 190.9 |  | 64.42 | 0.7499 | 0.09044 |  |  | 1.05 |  | 0.6848 | 54.33 (missed) |  |  |
+| ff_114_hot | 244.1 |  | 70.06 | 0.8116 | 0.1063 |  |  | 1.175 |  | 0.7222 | 65.92 |  |  |
+| ff_114_hot_wcs | 248.9 |  | 68.06 | 0.5814 | 0.06956 |  |  | 1.448 (missed) |  | 0.6635 | 55.41 |  |  |
+| ff_126_cold | 188.5 |  | 66.15 | 0.8451 | 0.1009 |  |  | 0.8511 |  | 0.749 | 58.66 |  |  |
+| ff_126_cold_wcs | 190.5 |  | 64.14 | 0.6998 | 0.08453 |  |  | 1.048 |  | 0.6882 | 47.65 (missed) |  |  |
+| ff_126_hot | 243.1 |  | 70.17 | 0.7051 | 0.07038 |  |  | 1.172 |  | 0.7266 | 61.11 |  |  |
+| ff_126_hot_wcs | 248.3 |  | 67.91 | 0.4722 | 0.03917 |  |  | 1.443 (missed) |  | 0.6673 | 49.75 (missed) |  |  |
+| fs_114_cold | 180.3 |  | 62.67 | 1.132 | 0.1343 |  |  | 0.8536 |  | 0.7501 | 66.28 |  |  |
+| fs_114_hot | 225.1 |  | 65.79 | 1.267 | 0.171 |  |  | 1.173 |  | 0.7324 | 69.83 |  |  |
+| fs_126_cold | 179.3 |  | 62.98 | 1.107 | 0.1076 |  |  | 0.8499 |  | 0.7543 | 64.7 |  |  |
+| fs_126_hot | 223.9 |  | 65.57 | 1.22 | 0.05829 |  |  | 1.168 |  | 0.7369 | 64.04 |  |  |
+| sf_114_cold | 185.9 |  | 63.5 | 0.9043 | 0.2394 |  |  | 0.8539 |  | 0.7451 | 69.46 |  |  |
+| sf_114_hot | 229.9 |  | 67.69 | 0.9633 | 0.6286 |  |  | 1.176 |  | 0.7276 | 70.7 |  |  |
+| sf_126_cold | 184.9 |  | 64.45 | 0.8425 | 0.1319 |  |  | 0.8507 |  | 0.7494 | 64.57 |  |  |
+| sf_126_hot | 229 |  | 67.87 | 0.8506 | 0.08942 |  |  | 1.172 |  | 0.7316 | 66.46 |  |  |
+| ss_114_cold_rwcs_cbcs | 173.6 |  | 59.54 | 1.104 | 1.571 (missed) |  |  | 0.877 |  | 0.8225 | 63.72 |  |  |
+
+## Noise at k = 8, CF = 1 pF, tt (first landing)
 
 From `make schem` (the `enc` bench at tt, then
 `python -m woodstack.breakdown runs/typ/noise.raw --group`): 201.2 e- rms of
@@ -248,7 +366,8 @@ sign-off run.
 
 | Patch | Slip | Row | Result |
 |---|---|---|---|
-| `mf_mirror_width` | the MF replica mirror in bias typed 90 um wide instead of 9 um | power | missed as a test, listed in `signoff/pending` |
+| `mf_mirror_width` | the MF replica mirror in bias typed 90 um wide instead of 9 um | power | caught after the repairs, 2.67 mW at tt (schematic) |
+| `layout_out_via` | each slice's out line drawn without its via onto the out trunk | lvs of slice_array | caught, port out lacks its drains |
 | `rfb_replica_swapped` | W and L of rfb's replica diode xmb swapped | enc | caught, 342.5 e- at fast_hot (269.1 to 342.5 over the corners) |
 
 The MF mirror fault was caught at 3.02 mW before the chain current was set per
@@ -308,8 +427,25 @@ Each entry gives the failure, its cause and the fix.
     53.9 degrees. Fixed with one rfb leg per feedback group, which holds the
     baseline at 0.182 V.
 
+14. The level-shift sink took 10 uA from out through the slices that are on, so
+    at k = 1 one MCF carried the whole of it and MF ran in triode at full
+    scale. Fixed with a 2.5 uA sink and 30 kOhm of rsil.
+15. MF gate leakage through the 14 MOhm line moved vbp by 51 mV between k = 1
+    and 8 at fast_hot. Fixed with 1 MOhm and 242 pF. The shift is 4.1 mV.
+16. Taking the leakage off vbp raised MF, and so MI's gate current, at ff and
+    -20 C, and with the replica at 0.6 uA the chain could not carry it at
+    k = 8, so the CSA output railed at ff and fs, -20 C. Fixed with 0.8 uA into
+    the replica, at the price of the chain's noise at every corner.
+17. The extracted array's operating point fell silently into a transient op.
+    Fixed with `.nodeset` lines and a check in `make test`.
+18. With cap_cmim 10% low at slow_cold, one slice runs out of MCF headroom at
+    full scale, and linearity at k = 1 reaches 2.49% FS. Not fixed.
+
 ## Not run yet
 
-The crossings of the specification's ranges, the pulse rate limit, full-scale
-recovery, power-up settling and the settling after an `en` change are not run
-yet. They are listed in `signoff/pending`.
+The crossing run of the repaired channel, the attempts at the peaking time at the
+crossings whose passives run against the temperature, the pulse rate limit,
+full-scale and overload recovery, power-up settling and the settling after an
+`en` or `cf` change are not run yet. They are listed in `signoff/pending`. The
+findings C1, C2 and M1 to M3 of the review of the repairs are open
+(doc/design_review.rst).
