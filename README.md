@@ -41,7 +41,8 @@ The output pulse is negative-going from a baseline near 0.66 V. Full scale is
 
 The figures below come from the sign-off run `signoff run signoff/woodstack.toml`
 with the slice array extracted from its drawn layout and every other block as a
-schematic (its table is build/signoff/woodstack/spec/table.md). The corners are
+schematic (its table is build/signoff/woodstack/spec/table.md), as `.ci/run` made
+it in a clean clone, where the whole run took 37 minutes on 8 cores. The corners are
 tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, resistors and capacitors wcs)
 and fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs).
 
@@ -51,7 +52,7 @@ and fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs).
 | ENC at k = 1 over k = 8 | at least 1.6 | 2.27 | | | met |
 | CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 73.0 | 63.8 | 79.0 | met (worst k = 8), extracted array |
 | Charge gain change, k = 1 against 8, CF = 8 pF (%) | at most 2 | 1.01 | 0.80 | 1.63 | met, extracted array |
-| Gain change under mismatch, 30 samples (%) | at most 2 | every sample | | | met |
+| Gain change under mismatch, 30 samples (%) | at most 2 | 1.079 worst | | | met |
 | Shaped peak nonlinearity, CF = 8 pF, k = 1 and 8 (% FS) | at most 1 | 0.181 | 0.315 | 0.443 | met |
 | Same with cap_cmim 10% low, k = 8 / k = 1 (% FS) | at most 1 | | 0.388 / 2.49 | | missed at k = 1, pending |
 | Power, k = 8 (mW) | at most 2.6 | 2.06 | | | met |
