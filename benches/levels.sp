@@ -4,7 +4,7 @@
 
 * slice 0 devices, VDS minus Vdsat during the pulse (needs --schematic)
 .save v(in) v(out) v(xdut.csa) v(xdut.xshaper.ota) v(xdut.rc) v(xdut.vref) v(xdut.vbp)
-.save v(xdut.xcsa.xarray.xs0.fold) v(xdut.xcsa.xrfb.ols)
+.save v(xdut.xcsa.xarray.xs0.fold) v(xdut.xcsa.xrfb.ols) v(xdut.xbuffer.src)
 .save @n.xdut.xcsa.xarray.xs0.xmi.nsg13_lv_nmos[vsat]
 .save @n.xdut.xcsa.xarray.xs0.xmci.nsg13_lv_nmos[vsat]
 .save @n.xdut.xcsa.xarray.xs0.xmf.nsg13_lv_pmos[vsat]
@@ -43,6 +43,14 @@ meas tran out_low min v(out) from=1u to=4u
 meas tran fold_rest find v(xdut.xcsa.xarray.xs0.fold) at=0.99u
 meas tran fold_low min v(xdut.xcsa.xarray.xs0.fold) from=1u to=4u
 meas tran vref_rest find v(xdut.vref) at=0.99u
+
+* follower VGS at rest and where the first RC node is lowest
+meas tran src_rest find v(xdut.xbuffer.src) at=0.99u
+meas tran rc_low_at min_at v(xdut.rc) from=1u to=4u
+meas tran src_at find v(xdut.xbuffer.src) at=rc_low_at
+let vgs_rest = rc_rest - src_rest
+let vgs_at = rc_low - src_at
+let rc_margin = rc_low - vgs_at - 0.1
 meas tran mi_full min @n.xdut.xcsa.xarray.xs0.xmi.nsg13_lv_nmos[vsat] from=2u to=4u
 meas tran mci_full min @n.xdut.xcsa.xarray.xs0.xmci.nsg13_lv_nmos[vsat] from=2u to=4u
 meas tran mf_full min @n.xdut.xcsa.xarray.xs0.xmf.nsg13_lv_pmos[vsat] from=2u to=4u
@@ -52,5 +60,6 @@ let csa_headroom = fold_low - csa_peak
 let full_worst = min(min(min(mi_full, mci_full), min(mf_full, mcf_full)), ml_full)
 print in_rest csa_rest csa_peak ota_rest ota_low rc_rest rc_low out_rest out_low fold_rest fold_low vref_rest csa_headroom
 print mi_full mci_full mf_full mcf_full ml_full full_worst
+print vgs_rest vgs_at rc_margin
 .endc
 .end
