@@ -73,7 +73,8 @@ test: netlist layout
 	@logs=$$(ls build/signoff/woodstack/spec/*/*/run.log build/signoff/slice_array/spec/*/*/run.log) && \
 	! grep -l 'Transient op started' $$logs
 
-# slice array layout from the kit's Magic generators
+# slice array layout from the kit's Magic generators, then its extraction with
+# the fingers of each device merged, which simulates about four times faster
 MAGIC = magic -dnull -noconsole \
 	-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -83,6 +84,8 @@ layout: netlist
 	$(MAGIC) layout/slice_array.tcl </dev/null > build/layout/magic.log 2>&1
 	@grep '^slice pitch' build/layout/magic.log
 	@test -s build/layout/slice_array.gds || { echo "no GDS, see build/layout/magic.log"; exit 1; }
+	signoff extract signoff/slice_array.toml slice_array -D merged=
+	python3 layout/merge_fingers.py build/extracted/slice_array.spice build/layout/slice_array.extracted.spice
 
 model sweep:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

@@ -198,6 +198,18 @@ the bias lines and channel nodes, as a line in the supply through the sign-off
 corners' values, and `make test` fails when a sign-off run log shows a
 transient op.
 
+Magic extracts each finger as its own device, 1104 in all, and a channel run on
+that netlist took about four times as long as one on the schematic's 80
+devices. `make layout` therefore merges the fingers that share all four nets
+and every size into one device with `m` (`layout/merge_fingers.py`, 184
+devices), and both configurations sign off on that netlist through their
+`extracted` key. The kit's mismatch term scales with m w l, so the merged
+device draws the same spread as its fingers together. At slow_cold the enc
+bench gave 162.478 e- on Magic's netlist and 162.471 e- on the merged one, in
+101 s against 24 s (one ngspice run each, outside CI). The planted layout fault
+is now refused by `make layout` itself, because `signoff extract` runs the LVS
+match before it writes the netlist.
+
 ## Repairs after the first landing
 
 The changes below answer the review of the first landing (Design review of the
