@@ -87,8 +87,27 @@ layout: netlist
 	signoff extract signoff/slice_array.toml slice_array -D merged=
 	python3 layout/merge_fingers.py build/extracted/slice_array.spice build/layout/slice_array.extracted.spice
 
-model sweep:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# model parameters from block runs at the sign-off corners, each printed with
+# the run it came from
+MODEL_CORNERS = tt slow_cold fast_hot
+MODEL_FILE = spec/model/$$corner/model_parameters.json
+
+model: netlist layout
+	@mkdir -p runs
+	@for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model/$$corner || exit 1; \
+	    python3 -m woodstack.model show build/model/$$corner/$(MODEL_FILE) || exit 1; \
+	done | tee runs/model.log
+
+# every (k, CF) setting on the model at tt, with transistor spot checks on the
+# extracted array beside it
+sweep: netlist layout
+	@mkdir -p runs
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model/tt
+	signoff sim $(CONFIG) enc --corner tt --samples 0 --at k=1,4,8 --at cf=1,4,8 -j 3 --out build/sweep
+	python3 -m woodstack.model sweep build/model/tt/spec/model/tt/model_parameters.json \
+	    --spot build/sweep/spec/values.csv > doc/sweep.md
+	tail -n 3 doc/sweep.md
 
 clean:
 	rm -rf build runs

@@ -189,6 +189,12 @@ def main():
     keep("parallel_white", white, "benches/model/rfb.sp noise, k = 8, CF = 1 pF, fit to 10 MHz")
     keep("parallel_flicker", flicker, "benches/model/rfb.sp noise, k = 8, CF = 1 pF, fit to 10 MHz")
 
+    # noise against current from the second run at k = 1
+    chain_k1 = need(chain_run, ["chain_k1"], "rfb")[0]
+    white_k1, _ = fit_white_flicker(chain_frequency, np.abs(noise_plot(WORK / "rfb_noise_k1.raw").vector("onoise_spectrum")) ** 2)
+    exponent = np.log(white_k1 / white) / np.log(abs(chain_k1 / parameters["chain_reference"]["value"]))
+    keep("chain_noise_exponent", float(exponent), "benches/model/rfb.sp noise at k = 8 and k = 1, CF = 1 pF")
+
     bank = block("fbank", {"vin_op": vin_op, "vout_op": vcsa_op})
     keep("feedback", {str(cf): need(bank, [f"cf_code{cf}"], "fbank")[0] for cf in model.SETTINGS_CF},
          "benches/model/fbank.sp ac at 1 MHz")

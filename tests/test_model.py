@@ -24,7 +24,7 @@ def ideal_parameters(points_per_decade=100, top=1e8):
         "c_io_wire": 0.0, "c_fp_slice": 0.0, "c_fold_slice": 1e-15, "gm_cascode": 1e3,
         "c_out_slice": 0.0, "c_out_wire": 0.0, "c_shaper_load": 50e-12, "open_loop_gain": 1e12,
         "series_white": 1e-17, "series_flicker": 0.0, "parallel_white": 0.0, "parallel_flicker": 0.0,
-        "chain_reference": 1e-10, "mismatch_white_sigma": 0.02, "gradient_per_m": 0.0,
+        "chain_reference": 1e-10, "chain_noise_exponent": 1.0, "mismatch_white_sigma": 0.02, "gradient_per_m": 0.0,
         "slice_pitch": 41e-6, "step_volts": 0.01,
         "frequency": frequency,
         "bias_series": np.zeros_like(frequency),

@@ -39,6 +39,16 @@ set filetype=binary
 noise v(sense) vout dec 20 1k 1g 1
 write rfb_noise.raw noise1.all
 
+* again at k = 1, where the off slices' legs raise the chain current; the
+* second noise analysis leaves its spectrum in the plot noise3
+alterparam k = 1
+reset
+op
+let chain_k1 = i(vmeas)
+print chain_k1
+noise v(sense) vout dec 20 1k 1g 1
+write rfb_noise_k1.raw noise3.all
+
 * chain current at every setting, into in counted positive, named chain_<k><cf>
 foreach setting 11 12 13 14 15 16 17 18 21 22 23 24 25 26 27 28 31 32 33 34 35 36 37 38 41 42 43 44 45 46 47 48 51 52 53 54 55 56 57 58 61 62 63 64 65 66 67 68 71 72 73 74 75 76 77 78 81 82 83 84 85 86 87 88
   let slices = floor($setting/10)
