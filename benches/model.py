@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -103,11 +104,12 @@ def device_power(plot, prefix):
 
 
 def fit_white_flicker(frequency, density, high=10e6):
-    """Least squares of density = white + flicker / f, weighed to relative error."""
+    """Least squares of density = white + flicker / f, weighed to relative error, neither term negative."""
     band = frequency <= high
     basis = np.vstack([np.ones(band.sum()), 1 / frequency[band]]).T / density[band, None]
-    white, flicker = np.linalg.lstsq(basis, np.ones(band.sum()), rcond=None)[0]
-    return float(white), float(flicker)
+    scale = basis.max(axis=0)
+    (white, flicker), _ = optimize.nnls(basis / scale, np.ones(band.sum()))
+    return float(white / scale[0]), float(flicker / scale[1])
 
 
 def wiring(netlist):
@@ -154,7 +156,6 @@ def main():
     vin_slice, gm, cgg, gm_cascode, c_fold, c_out, gain = need(
         slice_run, ["vin_op", "gm_mi", "cgg_mi", "gm_mcf", "c_fold", "c_out", "gain_1k"], "slice")
     keep("gm_slice", gm, "benches/model/slice.sp op, MI")
-    keep("cgg_slice", cgg, "benches/model/slice.sp op, MI")
     keep("gm_cascode", gm_cascode, "benches/model/slice.sp op, MCF")
     keep("c_fold_slice", c_fold, "benches/model/slice.sp op, MCI and MF drains and MCF source")
     keep("c_out_slice", c_out, "benches/model/slice.sp op, MCF and ML drains")
@@ -219,11 +220,14 @@ def main():
 
     # extracted wiring
     wires = wiring(NETLIST)
-    keep("c_in_wire", wires["in"] / 8, "slice_array netlist, in wiring over eight slices")
-    keep("c_out_wire", wires["out"] / 8, "slice_array netlist, out wiring over eight slices")
+    keep("c_in_wire", wires["in"], "slice_array netlist, in wiring")
+    keep("c_out_wire", wires["out"], "slice_array netlist, out wiring")
     keep("c_io_wire", wires["io"], "slice_array netlist, in to out")
     own = block("slice_feedback", {"vin_op": vin_op, "vout_op": vcsa_op})
-    keep("c_fp_slice", need(own, ["c_feedback"], "slice_feedback")[0], "benches/model/slice_feedback.sp ac at 1 MHz")
+    feedback, input_on, input_off = need(own, ["c_feedback", "c_input_on", "c_input_off"], "slice_feedback")
+    keep("c_fp_slice", feedback, "benches/model/slice_feedback.sp ac at 1 MHz, out driven")
+    keep("cgg_slice", input_on, "benches/model/slice_feedback.sp ac at 1 MHz, slice on")
+    keep("c_in_off", input_off, "benches/model/slice_feedback.sp ac at 1 MHz, slice off")
     keep("c_detector", DETECTOR, "benches/fixture.inc detector")
 
     # slice noise under the kit's mismatch, fixed seeds

@@ -20,7 +20,7 @@ def ideal_parameters(points_per_decade=100, top=1e8):
     chain = {k: {cf: 1e-10 for cf in model.SETTINGS_CF} for k in model.SETTINGS_K}
     return {
         "corner": "test",
-        "c_detector": 10e-12, "gm_slice": 1e3, "cgg_slice": 0.25e-12, "c_in_wire": 0.0,
+        "c_detector": 10e-12, "gm_slice": 1e3, "cgg_slice": 0.25e-12, "c_in_off": 0.0, "c_in_wire": 0.0,
         "c_io_wire": 0.0, "c_fp_slice": 0.0, "c_fold_slice": 1e-15, "gm_cascode": 1e3,
         "c_out_slice": 0.0, "c_out_wire": 0.0, "c_shaper_load": 50e-12, "open_loop_gain": 1e12,
         "series_white": 1e-17, "series_flicker": 0.0, "parallel_white": 0.0, "parallel_flicker": 0.0,

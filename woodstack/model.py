@@ -11,11 +11,12 @@ from scipy import signal
 
 from woodstack.enc import ELECTRON_CHARGE, trapezoid
 
-SETTINGS_K = range(1, 9)
+SLICES = 8
+SETTINGS_K = range(1, SLICES + 1)
 SETTINGS_CF = range(1, 9)
 
 SCALARS = {
-    "c_detector": "F", "gm_slice": "S", "cgg_slice": "F", "c_in_wire": "F",
+    "c_detector": "F", "gm_slice": "S", "cgg_slice": "F", "c_in_off": "F", "c_in_wire": "F",
     "c_io_wire": "F", "c_fp_slice": "F", "c_fold_slice": "F", "gm_cascode": "S",
     "c_out_slice": "F", "c_out_wire": "F", "c_shaper_load": "F", "open_loop_gain": "",
     "series_white": "V^2/Hz", "series_flicker": "V^2", "parallel_white": "A^2/Hz",
@@ -98,8 +99,8 @@ def feedback_capacitance(p, k, cf):
 
 
 def input_capacitance(p, k):
-    """Detector, gates and in wiring of k slices, C_D + k C_gg."""
-    return p["c_detector"] + k * (p["cgg_slice"] + p["c_in_wire"])
+    """C_D + k C_gg, with the gates of the slices that are off and the in trunk, there at every k."""
+    return p["c_detector"] + k * p["cgg_slice"] + (SLICES - k) * p["c_in_off"] + p["c_in_wire"]
 
 
 def static_attenuation(p, k, cf, gain=None):
@@ -112,8 +113,8 @@ def static_attenuation(p, k, cf, gain=None):
 # CSA loop: dominant pole and damping (Slice-Based Analog Design, Section V-A-2)
 
 def load_capacitance(p, k):
-    """C_L(k) = k C_Lcsa + C_Lbuf, where the shaper's input is the buffer's part."""
-    return k * (p["c_out_slice"] + p["c_out_wire"]) + p["c_shaper_load"]
+    """C_L(k) = k C_Lcsa + C_Lbuf, where the shaper's input and the out trunk are the fixed part."""
+    return k * p["c_out_slice"] + p["c_out_wire"] + p["c_shaper_load"]
 
 
 def dominant_pole(p, k, cf):
