@@ -43,8 +43,8 @@ schem: netlist
 	python3 -m woodstack.enc runs/typ/noise.raw
 	python3 -m woodstack.enc runs/typ/noise.raw --peak 1u
 
-# datasheet plots from the typical run, needs matplotlib
-plots: schem
+# datasheet plots from the typical run and the sweep, needs matplotlib
+plots: schem sweep
 	python3 doc/plots.py
 
 # every row at every corner, with the fixed-seed mismatch runs, then the

@@ -73,12 +73,14 @@ def channel_enc():
     for line in deck[1:]:
         if line.strip() == ".include channel.inc":
             body += fixture
+        elif line.startswith("let volts_per_electron"):
+            body += [line, "print volts_per_electron"]
         elif line.strip() == "op":
             body += [line, "let vin_op = v(in)", "let vcsa_op = v(xdut.csa)", "print vin_op vcsa_op"]
         else:
             body.append(line)
     figures = simulate("channel_enc", "\n".join(body))
-    return need(figures, ["enc_e", "vin_op", "vcsa_op"], "channel_enc")
+    return need(figures, ["enc_e", "volts_per_electron", "vin_op", "vcsa_op"], "channel_enc")
 
 
 def noise_plot(path):
@@ -149,7 +151,7 @@ def main():
         parameters[name] = {"value": value, "run": f"{run} at {corner}"}
 
     # transistor ENC and the channel's levels
-    enc_transistor, vin_op, vcsa_op = channel_enc()
+    enc_transistor, per_electron, vin_op, vcsa_op = channel_enc()
 
     # one slice: operating point, gain and noise
     slice_run = block("slice", {"vshift": vcsa_op - vin_op})
@@ -257,6 +259,7 @@ def main():
         fail(str(error))
 
     print(f"transistor_enc_e = {enc_transistor:.4g}")
+    print(f"transistor_gain_mv_per_fc = {per_electron / model.ELECTRON_CHARGE * 1e-12:.5g}")
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     print(f"enc_spread = {spread_model:.4g}")

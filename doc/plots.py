@@ -9,10 +9,36 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from woodstack import model  # noqa: E402
 from woodstack.rawfile import read_raw  # noqa: E402
 
 RAW = Path("runs/typ/noise.raw")
+PARAMETERS = Path("build/model/tt/spec/model/tt/model_parameters.json")
+SPOT = Path("build/sweep/spec/values.csv")
 OUT = Path("doc")
+
+
+def enc_plot():
+    """ENC against k from the model, with the transistor spot checks."""
+    p = model.load(PARAMETERS)
+    checks = model.spot_checks(SPOT)
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for index, cf in enumerate([1, 2, 4, 8]):
+        color = f"C{index}"
+        axis.plot(list(model.SETTINGS_K), [model.enc(p, k, cf) for k in model.SETTINGS_K],
+                  color=color, label=f"CF = {cf} pF, model")
+        spots = sorted((k, value) for (k, spot_cf), value in checks.items() if spot_cf == cf)
+        if spots:
+            axis.plot(*zip(*spots), "o", color=color, markerfacecolor="none")
+    axis.plot([], [], "o", color="gray", markerfacecolor="none", label="transistors, extracted array")
+    axis.set_xlabel("slices on, k")
+    axis.set_ylabel("ENC (e- rms)")
+    axis.set_title("ENC against k, 10 pF detector, 1 us peaking, tt", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "enc_k.png")
+    print(f"wrote {OUT / 'enc_k.png'}")
 
 
 def main():
@@ -27,7 +53,7 @@ def main():
     axis.plot(time, out, color="tab:blue")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("out (V)")
-    axis.set_title("Output pulse, 0.1 pC, k = 8, CF = 1 pF, tt, schematic", fontsize=9)
+    axis.set_title("Output pulse, 0.1 pC, k = 8, CF = 1 pF, tt, extracted array", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "pulse.png")
@@ -40,11 +66,13 @@ def main():
     axis.loglog(frequency, density * 1e9, color="tab:red")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
-    axis.set_title("Output noise density, k = 8, CF = 1 pF, tt, schematic", fontsize=9)
+    axis.set_title("Output noise density, k = 8, CF = 1 pF, tt, extracted array", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(OUT / "noise.png")
     print(f"wrote {OUT / 'noise.png'}")
+
+    enc_plot()
 
 
 if __name__ == "__main__":
