@@ -10,6 +10,8 @@ set size(msp)  {80  0.13 16}
 set size(msn)  {20  0.13 4}
 set size(invp) {1   0.13 1}
 set size(invn) {0.5 0.13 1}
+set size(mcg)  {0.5 0.13 1}
+set size(mcu)  {1   0.13 1}
 set rs_w 2
 set rs_l 108
 
@@ -143,6 +145,8 @@ set c_msp  [device pmos msp]
 set c_msn  [device nmos msn]
 set c_invp [device pmos invp 1 0]
 set c_invn [device nmos invn 1 0]
+set c_mcg  [device nmos mcg 1 0]
+set c_mcu  [device pmos mcu 1 0]
 set rs_seg [expr {double($rs_l) / $rs_parts}]
 set c_rs   [magic::gencell_makecell sg13g2::rsil w $rs_w l $rs_seg bar 0 guard 0]
 
@@ -204,6 +208,9 @@ set x_out   [expr {$xc + 4}]
 set x_vss   [expr {$pitch - 1.5}]
 set x_s     [expr {$x_inv - 0.255}]
 set x_d     [expr {$x_inv + 0.255}]
+set x_sw    10.0
+set x_vcg   [expr {$x_sw - 0.255}]
+set x_cg    [expr {$x_sw + 0.255}]
 
 load slice
 
@@ -220,6 +227,8 @@ for {set i 0} {$i < $rs_parts} {incr i} {
     place $c_rs [expr {$x_rs + $i * $rs_pitch}] $y_f
 }
 place $c_mci $xc $y_g
+place $c_mcu $x_sw $y_c
+place $c_mcg $x_sw $y_g
 place $c_mi $xc $y_h
 
 # wells and ties
@@ -259,7 +268,6 @@ straps mi $xc $y_h [list $x_vss] [list $x_dri]
 
 # gates onto their trunks
 gate mf $xc $y_b 2 $y_vbp
-gate mcf $xc $y_c 1 $y_vcg
 gate ml $xc $y_d 2 $y_vbn 2
 gate ml $xc $y_e 2 $y_vbn 2
 gate mci $xc $y_g 1 $y_vcn
@@ -347,6 +355,43 @@ foreach y [list [expr {$y_c - 0.9}] $y_out [expr {$y_d - 0.9}] [expr {$y_e - 0.9
 vline $x_dri [expr {$y_g - 0.9}] [expr {$y_h - 0.9}]
 foreach y [list $y_g $y_h] { tap $x_dri [expr {$y - 0.9}] }
 tap $x_vss [expr {$y_h + 0.9}]
+
+# cascode gate switch: mcu pulls cg to vdd, mcg passes vcg
+# Both are drawn like the inverter, without the generator's source and drain
+# vias, and wired on Metal4 lines beside the switch column.
+foreach y [list $y_c $y_g] bar {0.72 0.47} {
+    rect m2 [expr {$x_sw - 0.6}] [expr {$y + $bar - 0.1}] [expr {$x_sw + 0.6}] [expr {$y + $bar + 0.1}]
+    foreach x [list $x_vcg $x_cg] side {-1 1} {
+        pad via1 $x $y 0.2 0.2
+        rect m2 [expr {$x - $side * 0.15}] [expr {$y - 0.1}] [expr {$x + $side * 0.7}] [expr {$y + 0.1}]
+        pad via2 $x $y 0.2 0.2
+        pad m3 $x $y 0.2 0.8
+        pad via3 $x $y 0.2 0.2
+    }
+}
+vline $x_vcg $y_c $y_vdd 0.2
+tap $x_vcg $y_vdd
+vline $x_vcg $y_vcg $y_g 0.2
+tap $x_vcg $y_vcg
+vline $x_cg $y_c $y_g 0.2
+
+# MCF gate bar onto the cg line
+lassign [fingers mcf] p nf fw
+set bar [cover mcf $xc $y_c -1]
+rect m2 $x_cg [expr {$bar - 0.15}] [expr {$xc - $nf * $p / 2.0}] [expr {$bar + 0.15}]
+pad m2 $x_cg $bar
+pad via2 $x_cg $bar 0.2 0.2
+pad m3 $x_cg $bar
+tap $x_cg $bar
+
+# switch gates on en
+vline $x_en [expr {$y_f - $half(msn) - 0.7}] [expr {$y_g - 0.47 - 0.6}]
+foreach {y bar} [list $y_c 0.72 $y_g 0.47] {
+    set yj [expr {$y - $bar - 0.6}]
+    rect m2 [expr {$x_sw - 0.15}] [expr {$y - $bar}] [expr {$x_sw + 0.15}] [expr {$yj - 0.15}]
+    rect m2 $x_en [expr {$yj - 0.15}] [expr {$x_sw + 0.15}] [expr {$yj + 0.15}]
+    stack $x_en $yj 2 4
+}
 
 # array of eight slices, centre out
 load slice_array
