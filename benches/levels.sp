@@ -11,6 +11,9 @@
 .save @n.xdut.xcsa.xarray.xs0.xmcf.nsg13_lv_pmos[vsat]
 .save @n.xdut.xcsa.xarray.xs0.xml.nsg13_lv_nmos[vsat]
 
+* buffer follower and sink, VDS minus Vdsat
+.save @n.xdut.xbuffer.xmf.nsg13_lv_nmos[vsat] @n.xdut.xbuffer.xms.nsg13_lv_nmos[vsat]
+
 .control
 set num_threads=1
 
@@ -61,5 +64,12 @@ let full_worst = min(min(min(mi_full, mci_full), min(mf_full, mcf_full)), ml_ful
 print in_rest csa_rest csa_peak ota_rest ota_low rc_rest rc_low out_rest out_low fold_rest fold_low vref_rest csa_headroom
 print mi_full mci_full mf_full mcf_full ml_full full_worst
 print vgs_rest vgs_at rc_margin
+
+* buffer margins at rest and where the first RC node is lowest
+meas tran follower_rest find @n.xdut.xbuffer.xmf.nsg13_lv_nmos[vsat] at=0.99u
+meas tran sink_rest find @n.xdut.xbuffer.xms.nsg13_lv_nmos[vsat] at=0.99u
+meas tran follower_low min @n.xdut.xbuffer.xmf.nsg13_lv_nmos[vsat] from=1u to=4u
+meas tran sink_low min @n.xdut.xbuffer.xms.nsg13_lv_nmos[vsat] from=1u to=4u
+print follower_rest sink_rest follower_low sink_low
 .endc
 .end
