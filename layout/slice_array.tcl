@@ -10,7 +10,7 @@ set size(msp)  {80  0.13 16}
 set size(msn)  {20  0.13 4}
 set size(invp) {1   0.13 1}
 set size(invn) {0.5 0.13 1}
-set size(mcg)  {0.5 0.13 1}
+set size(mcg)  {4   0.13 1}
 set size(mcu)  {1   0.13 1}
 set rs_w 2
 set rs_l 108
@@ -357,9 +357,11 @@ foreach y [list $y_g $y_h] { tap $x_dri [expr {$y - 0.9}] }
 tap $x_vss [expr {$y_h + 0.9}]
 
 # cascode gate switch: mcu pulls cg to vdd, mcg passes vcg
-# Both are drawn like the inverter, without the generator's source and drain
-# vias, and wired on Metal4 lines beside the switch column.
-foreach y [list $y_c $y_g] bar {0.72 0.47} {
+# Both are single fingers drawn like the inverter, without the generator's
+# source and drain vias, and wired on Metal4 lines beside the switch column.
+set bar_c [expr {[lindex $size(mcu) 0] / 2.0 + 0.22}]
+set bar_g [expr {[lindex $size(mcg) 0] / 2.0 + 0.22}]
+foreach y [list $y_c $y_g] bar [list $bar_c $bar_g] {
     rect m2 [expr {$x_sw - 0.6}] [expr {$y + $bar - 0.1}] [expr {$x_sw + 0.6}] [expr {$y + $bar + 0.1}]
     foreach x [list $x_vcg $x_cg] side {-1 1} {
         pad via1 $x $y 0.2 0.2
@@ -385,8 +387,8 @@ pad m3 $x_cg $bar
 tap $x_cg $bar
 
 # switch gates on en
-vline $x_en [expr {$y_f - $half(msn) - 0.7}] [expr {$y_g - 0.47 - 0.6}]
-foreach {y bar} [list $y_c 0.72 $y_g 0.47] {
+vline $x_en [expr {$y_f - $half(msn) - 0.7}] [expr {$y_g - $bar_g - 0.6}]
+foreach {y bar} [list $y_c $bar_c $y_g $bar_g] {
     set yj [expr {$y - $bar - 0.6}]
     rect m2 [expr {$x_sw - 0.15}] [expr {$y - $bar}] [expr {$x_sw + 0.15}] [expr {$yj - 0.15}]
     rect m2 $x_en [expr {$yj - 0.15}] [expr {$x_sw + 0.15}] [expr {$yj + 0.15}]
