@@ -11,7 +11,7 @@ set size(msn)  {20  0.13 4}
 set size(invp) {1   0.13 1}
 set size(invn) {0.5 0.13 1}
 set size(mcg)  {4   0.13 1}
-set size(mcu)  {1   0.13 1}
+set size(mcu)  {0.5 1    1}
 set rs_w 2
 set rs_l 108
 
@@ -211,6 +211,8 @@ set x_d     [expr {$x_inv + 0.255}]
 set x_sw    10.0
 set x_vcg   [expr {$x_sw - 0.255}]
 set x_cg    [expr {$x_sw + 0.255}]
+set x_pu    [expr {$x_cg + [lindex $size(mcu) 1] / 2.0 + 0.19}]
+set x_pus   [expr {$x_pu + [lindex $size(mcu) 1] / 2.0 + 0.19}]
 
 load slice
 
@@ -227,7 +229,7 @@ for {set i 0} {$i < $rs_parts} {incr i} {
     place $c_rs [expr {$x_rs + $i * $rs_pitch}] $y_f
 }
 place $c_mci $xc $y_g
-place $c_mcu $x_sw $y_c
+place $c_mcu $x_pu $y_c
 place $c_mcg $x_sw $y_g
 place $c_mi $xc $y_h
 
@@ -358,12 +360,14 @@ tap $x_vss [expr {$y_h + 0.9}]
 
 # cascode gate switch: mcu pulls cg to vdd, mcg passes vcg
 # Both are single fingers drawn like the inverter, without the generator's
-# source and drain vias, and wired on Metal4 lines beside the switch column.
+# source and drain vias. mcu's drain and mcg's source share the cg line.
 set bar_c [expr {[lindex $size(mcu) 0] / 2.0 + 0.22}]
 set bar_g [expr {[lindex $size(mcg) 0] / 2.0 + 0.22}]
-foreach y [list $y_c $y_g] bar [list $bar_c $bar_g] {
-    rect m2 [expr {$x_sw - 0.6}] [expr {$y + $bar - 0.1}] [expr {$x_sw + 0.6}] [expr {$y + $bar + 0.1}]
-    foreach x [list $x_vcg $x_cg] side {-1 1} {
+set cover_c [expr {max(0.6, [lindex $size(mcu) 1] / 2.0 + 0.1)}]
+foreach x0 [list $x_pu $x_sw] y [list $y_c $y_g] bar [list $bar_c $bar_g] cover [list $cover_c 0.6] \
+        left [list $x_cg $x_vcg] right [list $x_pus $x_cg] {
+    rect m2 [expr {$x0 - $cover}] [expr {$y + $bar - 0.1}] [expr {$x0 + $cover}] [expr {$y + $bar + 0.1}]
+    foreach x [list $left $right] side {-1 1} {
         pad via1 $x $y 0.2 0.2
         rect m2 [expr {$x - $side * 0.15}] [expr {$y - 0.1}] [expr {$x + $side * 0.7}] [expr {$y + 0.1}]
         pad via2 $x $y 0.2 0.2
@@ -371,8 +375,8 @@ foreach y [list $y_c $y_g] bar [list $bar_c $bar_g] {
         pad via3 $x $y 0.2 0.2
     }
 }
-vline $x_vcg $y_c $y_vdd 0.2
-tap $x_vcg $y_vdd
+vline $x_pus $y_c $y_vdd 0.2
+tap $x_pus $y_vdd
 vline $x_vcg $y_vcg $y_g 0.2
 tap $x_vcg $y_vcg
 vline $x_cg $y_c $y_g 0.2
@@ -388,10 +392,10 @@ tap $x_cg $bar
 
 # switch gates on en
 vline $x_en [expr {$y_f - $half(msn) - 0.7}] [expr {$y_g - $bar_g - 0.6}]
-foreach {y bar} [list $y_c $bar_c $y_g $bar_g] {
+foreach {x y bar} [list $x_pu $y_c $bar_c $x_sw $y_g $bar_g] {
     set yj [expr {$y - $bar - 0.6}]
-    rect m2 [expr {$x_sw - 0.15}] [expr {$y - $bar}] [expr {$x_sw + 0.15}] [expr {$yj - 0.15}]
-    rect m2 $x_en [expr {$yj - 0.15}] [expr {$x_sw + 0.15}] [expr {$yj + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - $bar}] [expr {$x + 0.15}] [expr {$yj - 0.15}]
+    rect m2 $x_en [expr {$yj - 0.15}] [expr {$x + 0.15}] [expr {$yj + 0.15}]
     stack $x_en $yj 2 4
 }
 
