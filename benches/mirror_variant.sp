@@ -15,14 +15,14 @@ xmp0 pref pref vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 xmn1 pref nref vss vss sg13_lv_nmos w=10u l=2u ng=2
 
 * MF line
-xrsr vdd fsrc vss rppd w=0.5u l=10.4u b=0
-xmpr fdio fdio fsrc vdd sg13_lv_pmos w=10u l=0.75u ng=2
+xrsr vdd fsrc vss rsil w=0.5u l=392u b=0
+xmpr fdio fdio fsrc vdd sg13_lv_pmos w=11u l=0.75u ng=2
 xmn2 fdio nref vss vss sg13_lv_nmos w=9u l=2u ng=2
-xrfp fdio vbp vss rhigh w=0.5u l=5150u b=0
-xcfp vbp vdd cap_cmim w=74.2u l=74.2u
+xrfp fdio vbp vss rhigh w=0.5u l=368u b=0
+xcfp vbp vdd cap_cmim w=142.2u l=142.2u
 
 * MCF line
-xmpc cdio cdio vdd vdd sg13_lv_pmos w=2.3u l=2u ng=1
+xmpc cdio cdio vdd vdd sg13_lv_pmos w=1.74u l=2u ng=1
 xmn3 cdio nref vss vss sg13_lv_nmos w=5u l=2u ng=1
 xrfc cdio vcg vss rhigh w=0.5u l=400u b=0
 xcfc vcg vdd cap_cmim w=35u l=35u
@@ -32,13 +32,13 @@ xmp5 ndtop pref vdd vdd sg13_lv_pmos w=3u l=2u ng=1
 xmcr ndtop ndtop ndmid vss sg13_lv_nmos w=0.6u l=0.5u ng=1
 xmir ndmid ndmid vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xrfcn ndtop vcn vss rhigh w=0.5u l=2000u b=0
-xcfcn vcn vss cap_cmim w=49.5u l=49.5u
+xcfcn vcn vss cap_cmim w=70u l=70u
 
 * ML line
-xmp1 ndio pref vdd vdd sg13_lv_pmos w=5u l=2u ng=1
+xmp1 ndio pref vdd vdd sg13_lv_pmos w=6u l=2u ng=1
 xmnl ndio ndio vss vss sg13_lv_nmos w=15u l=6u ng=3
 xrfn ndio vbn vss rhigh w=0.5u l=2200u b=0
-xcfn vbn vss cap_cmim w=42.9u l=42.9u
+xcfn vbn vss cap_cmim w=60.6u l=60.6u
 .ends slice_mirror
 
 * Eight 10 uA references from the channel's reference gate, one per slice
@@ -67,9 +67,9 @@ xs4 in csa ib4 en4 vdd vss slice_mirror
 xs5 in csa ib5 en5 vdd vss slice_mirror
 xs6 in csa ib6 en6 vdd vss slice_mirror
 xs7 in csa ib7 en7 vdd vss slice_mirror
-cin in vss 200f
-cout csa vss 200f
-cfb in csa 16f
+* wiring of the drawn array, lumped
+cin in vss 328f
+cout csa vss 257f
 xfbank in csa cf0 cf1 cf2 vdd vss fbank
 xrfb in csa ibr vbn en0 en1 en2 en3 en4 en5 en6 en7 cf0 cf1 cf2 vdd vss rfb
 xshaper csa rc ibo vref vdd vss shaper

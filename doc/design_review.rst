@@ -134,10 +134,11 @@ the slice array extracted and the other blocks as schematics.
      - The 10 uA level-shift sink flows through the one slice that is on at
        k = 1, and MF leaves saturation at full scale.
      - fails ``linearity`` at k = 1
-     - Sink cut to 2.5 uA through 30 kOhm of rsil (75 mV). At 1.14 V with
-       cap_cmim 10% low the one slice still runs out of MCF headroom.
-     - Whole run: ``linearity`` k = 1 met at every sign-off corner (0.315%
-       FS worst); ``linearity_lowcap`` k = 1 2.49% FS, *missed, pending*.
+     - Sink cut to 2.5 uA through 30 kOhm of rsil (75 mV). The rest of the
+       miss came from the off slices, whose MCF turned on backwards from out
+       at full scale. Each slice now switches its own MCF gate.
+     - ``linearity_lowcap`` k = 1 0.402% FS and crossing
+       ss_114_cold_rwcs_cbcs 0.413% FS (schematic). Whole run below.
    * - L3
      - MF gate leakage moves the shared vbp line 51 mV between k = 1 and 8
        at fast_hot.
@@ -193,8 +194,7 @@ Review of the repairs
 
 The repairs above were reviewed by one reviewer who had the specification, the
 plan and the change (netlists before and after). The reviewer ran own decks
-with the extracted per-slice loads as lumped capacitors. None of these findings
-is fixed yet.
+with the extracted per-slice loads as lumped capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +210,11 @@ is fixed yet.
        below k = 8, because one slice slews into CF and the larger C1.
      - gain change above 2% at full scale
      - Less C1 load or more output current per slice, and a full-scale
-       point in the gain bench.
-     - Reviewer's transient decks. *open*
+       point in the gain bench. The cause was the off slices' current from
+       out (see L2), mended by the MCF gate switch.
+     - Rows ``gain_change_full`` (3.2 pC, every corner) and
+       ``gain_change_lowcap`` (slow_cold, charge raised by 1.1/0.9) on
+       ``benches/gain_full.sp``. Whole run below.
    * - C2
      - slow_cold: the OTA replica sink mzs sees 90 mV, in triode, so the
        nulling device does not track gm of m5 there.
@@ -221,19 +224,26 @@ is fixed yet.
    * - M1
      - fast_hot, CF = 8 pF, 0.4 pC: gain change 1.94%.
      - margin
-     - As C1.
-     - *open*
+     - As C1. Not mended: it comes from the k = 1 loop bandwidth (crossover
+       1.94 MHz at fast_hot against 69.7 MHz at k = 8). Halving C1 as a
+       diagnosis gives 1.30%, and a real mend costs power or ENC.
+     - 1.87% at 0.4 pC (schematic), below the 2% of the row. *open*
    * - M2
      - fast_hot, k = 8, CF = 8 pF: CSA baseline 0.216 V against the 0.2 V
        that ML needs.
      - margin
-     - Check ML directly, or more level shift hot.
-     - *open*
+     - Check ML directly, or more level shift hot. ML is shown directly and
+       needs no change.
+     - ``levels`` prints ``ml_rest``: 34.8 mV at fast_hot, k = 8, CF = 8 pF,
+       48.3 mV at k = 1 (schematic).
    * - M3
      - slow_cold, 3.56 pC: the first RC node falls to 0.417 V.
      - plan's level missed, no row fails
-     - Confirm the buffer's range by simulation.
-     - ``linearity_lowcap`` k = 8 met at 0.388% FS.
+     - Confirm the buffer's range by simulation. The follower keeps 0.51 V,
+       but the buffer sink leaves saturation by 27 to 31 mV at 3.56 pC and 59
+       to 62 mV at 3.91 pC. Not mended, because linearity holds.
+     - ``levels`` at slow_cold (NOTES.md, Buffer at the lowest first RC node)
+       and ``linearity_lowcap`` at 0.400% FS. *open*
    * - E1
      - The extracted array's operating point failed gmin and source stepping
        at tt, and ngspice's transient op left the filtered lines unsettled

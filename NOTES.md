@@ -10,8 +10,8 @@ estimated wire loads, unless they say otherwise.
 
 | Block | Kind | Ports | Content |
 |---|---|---|---|
-| slice | xschem | in out vbp vcg vcn vbn en vdd vss | MI with its cascode MCI, degenerated PMOS source MF, PMOS cascode MCF, long sink ML, power switches in the MF and ML sources |
-| slice_array | SPICE | in out vbp vcg vcn vbn en0..en7 vdd vss | eight slices placed centre out, estimated trunk loads |
+| slice | xschem | in out vbp vcg vcn vbn en vdd vss | MI with its cascode MCI, degenerated PMOS source MF, PMOS cascode MCF, long sink ML, power switches in the MF and ML sources, a switch on the MCF gate (mcg passes vcg while en is high, mcu pulls the gate to vdd while en is low) |
+| slice_array | SPICE | in out vbp vcg vcn vbn en0..en7 vdd vss | eight slices placed centre out, drawn, and simulated from its extraction |
 | fbank | xschem | in out cf0 cf1 cf2 vdd vss | 1 pF fixed, switched groups of 1, 2 and 4 pF |
 | rfb | xschem | in out ib vbn en0..en7 cf0..cf2 vdd vss | ten-device NMOS chain with its source on in, gate replica, one current leg per off slice and per on feedback group, 90 mV level shift |
 | csa | SPICE | in out vbp vcg vcn vbn ibr en0..en7 cf0..cf2 vdd vss | slice_array, fbank, rfb |
@@ -260,10 +260,49 @@ Slice 0, VDS minus Vdsat in mV, `levels --schematic` at rest and at full scale
 | fast_hot | 1 | 8 | 142 | 539 | 62 | 575 | 48 | 47 | 150 |
 | fast_hot | 8 | 8 | 185 | 486 | 75 | 588 | 35 | 60 | 160 |
 
-At the crossings every device keeps at least 42 mV at rest. At full scale the
-slow-PMOS crossings at 1.14 V run out of MCF headroom (-58 mV at
-ss_114_hot_bcs, -41 mV at ss_114_cold_rwcs_cbcs), which is where linearity at
-k = 1 misses.
+The table is of the circuit before the MCF gate switch below. At the
+crossings every device kept at least 42 mV at rest. Slice 0's MCF is still
+below zero at full scale with cap_cmim 10% low (-47 mV at k = 1 and -44 mV at
+k = 8, 3.91 pC, slow_cold, after the switch). The shaped peak stays linear,
+because out only needs MCF to carry ML's current.
+
+### Off slices at full scale
+
+An off slice keeps its MI gate on in, so MI conducts. With the MCF gate on the
+shared vcg line, an off MCF turned on backwards once out rose more than a
+threshold above vcg (0.39 V at slow_cold), and each off slice sank current from
+out through its fold node and MCI. At slow_cold, k = 1, 3.91 pC the seven off
+slices drew 16 uA, the on slice's MCF carried 48 uA instead of 28 uA, in
+settled 9 mV low, and the peak at k = 1 fell 4.5% below k = 8. Each slice now
+switches its own MCF gate. mcg (4 um by 0.13 um) passes vcg while en is high.
+At 1 um its resistance cost 7 degrees of CSA loop margin at slow_cold, k = 8
+(62.8 to 55.5 deg, 61.3 at 2 um, 62.1 at 4 um). mcu (0.5 um by 1 um) pulls the
+gate to vdd while en is low, and leaks 0.11 nA into vcg per on slice at
+fast_hot, where a 1 um by 0.13 um pull-up leaked 2.6 nA and moved vcg 16 mV.
+
+| Figure, schematic unless named | Before | After |
+|---|---|---|
+| linearity_lowcap, k = 1 (% FS) | 2.557 | 0.402 |
+| linearity, k = 1, ss_114_cold_rwcs_cbcs (% FS) | 2.49 | 0.413 |
+| peak at k = 1 against k = 8, slow_cold, 3.56 pC (%) | -2.09 | -0.75 |
+| CSA loop margin, slow_cold, k = 8 (deg) | 62.77 | 62.15 |
+| ENC, fast_hot, extracted array (e-) | 210.4 | 210.39 |
+
+The rows `gain_change_full` (k = 1 against 8 at 3.2 pC, every corner) and
+`gain_change_lowcap` (slow_cold with every charge raised by 1.1/0.9) run
+`benches/gain_full.sp` and hold this case. The circuit before the switch failed
+the second with 4.51%.
+
+### Buffer at the lowest first RC node
+
+From `levels` at slow_cold, CF = 8 pF, schematic. The buffer's sink leaves
+saturation at the bottom of the largest pulses, and linearity still holds
+(0.40% FS at 3.91 pC).
+
+| Charge | rc lowest (V) | follower margin (mV) | sink margin (mV) | follower headroom (mV) |
+|---|---|---|---|---|
+| 3.56 pC, k = 1 / 8 | 0.422 / 0.416 | 512 / 506 | -27 / -31 | 54 / 50 |
+| 3.91 pC, k = 1 / 8 | 0.380 / 0.374 | 512 / 505 | -59 / -62 | 19 / 15 |
 
 ### Per-slice mirror variant
 
@@ -450,8 +489,14 @@ Each entry gives the failure, its cause and the fix.
     the replica, at the price of the chain's noise at every corner.
 17. The extracted array's operating point fell silently into a transient op.
     Fixed with `.nodeset` lines and a check in `make test`.
-18. With cap_cmim 10% low at slow_cold, one slice runs out of MCF headroom at
-    full scale, and linearity at k = 1 reaches 2.49% FS. Not fixed.
+18. With cap_cmim 10% low at slow_cold, linearity at k = 1 reached 2.49% FS,
+    because off slices sank current from out through their MCF, which turned
+    on backwards above vcg. It was first put down to the on slice's MCF
+    headroom, which is lower still at k = 8, where linearity held. Fixed with a
+    switch on each slice's MCF gate.
+19. The first MCF gate pass device, 1 um wide, cost 7 degrees of loop margin at
+    slow_cold, and a short pull-up leaked 2.6 nA into vcg at fast_hot. Fixed
+    with 4 um and a 1 um long pull-up.
 
 ## Not run yet
 
