@@ -308,26 +308,33 @@ saturation at the bottom of the largest pulses, and linearity still holds
 
 `benches/mirror_variant.sp` gives each slice its own 10 uA reference and the
 bias block's four line generators, with one eighth of the filter capacitance
-each. Run at tt on the first-landing circuit (`signoff sim signoff/woodstack.toml
-mirror_variant --corner tt`, schematic): ENC 205.3 e-, power 2.665 mW and gain
-change 0.77%, against 200.8 e-, 1.841 mW and 0.93% with the shared lines. The
-variant is not rerun on the repaired circuit.
+each, and the drawn array's in and out wiring as lumped capacitors. Run at tt
+on the final circuit (`signoff sim signoff/woodstack.toml mirror_variant
+--corner tt`, schematic slices): ENC 191.1 e-, power 2.812 mW and gain change
+0.71% at 1 pC, CF = 8 pF, against 180.1 e-, 2.104 mW and 0.97% with the shared
+lines (whole run, extracted array). The shared lines save 0.71 mW and 11 e-.
+On the first-landing circuit the variant gave 205.3 e-, 2.665 mW and 0.77%
+against 200.8 e-, 1.841 mW and 0.93%.
 
 ### Slice order under a gradient
 
 `benches/gradient.py` (`make corners`) widens every device of a slice by 0.5%
 per slice pitch from the array centre, then compares centre-out placement with
-plain order 0 to 7. At tt on the first-landing slices (schematic):
+plain order 0 to 7. At tt on the final slices (`signoff sim
+signoff/woodstack.toml gradient --corner tt`, schematic array), ENC in e- at
+CF = 1 pF and the shaped peak at 1 pC, CF = 8 pF, against k = 8:
 
 | k | ENC centre-out | ENC plain | gain change centre-out (%) | gain change plain (%) |
 |---|---|---|---|---|
-| 1 | 424.5 | 427.1 | -0.964 | -0.968 |
-| 2 | 328.2 | 329.7 | -0.293 | -0.299 |
-| 4 | 261.1 | 261.7 | -0.034 | -0.033 |
-| 8 | 200.8 | 200.8 | 0 | 0 |
+| 1 | 401.0 | 403.3 | -0.856 | -0.872 |
+| 2 | 309.3 | 310.7 | -0.287 | -0.287 |
+| 4 | 241.7 | 242.3 | -0.089 | -0.088 |
+| 8 | 175.6 | 175.6 | 0 | 0 |
 
-With no gradient, k = 1 gives 424.1 e- and -0.933%. The gradient run is not
-repeated on the repaired circuit.
+With no gradient, k = 1 gives 400.6 e- and -0.854%. Centre-out placement keeps
+k = 1 within 0.1% of the gradient-free figures, plain order moves it by 0.7% in
+ENC and 0.02 points in gain. On the first-landing slices the same run gave
+424.5 against 427.1 e- at k = 1.
 
 ## Crossings
 
