@@ -12,7 +12,7 @@ TYP = build/signoff/woodstack.sim.enc/spec/enc/tt_cf_1_k_8
 
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: netlist schematic schem plots corners crossings test layout model sweep clean
+.PHONY: netlist schematic schem plots corners crossings datasheet-runs test layout model sweep clean
 .DELETE_ON_ERROR:
 
 netlist: $(CELLS:%=build/netlist/%.spice) build/netlist/slice_array.spice
@@ -62,6 +62,24 @@ crossings: netlist
 	cp build/signoff/crossings/spec/table.md runs/crossings.md
 	cp build/signoff/crossings/spec/values.csv runs/crossings.csv
 	python3 crossings/table.py $(CROSSINGS) runs/crossings.csv > runs/crossings_by_corner.md
+
+# datasheet figures of the feedback chain, recovery, power-up and setting
+# changes, at the sign-off corners and the two crossings where the chain is
+# weakest, outside CI. Every bench runs before a failure stops the target, so
+# the table shows which figures are missing.
+RUNS = datasheet/runs.toml
+RUNS_BENCHES = reset rate recovery powerup change
+RUNS_CORNERS = tt,slow_cold,fast_hot,ff_126_cold,fs_126_cold
+
+datasheet-runs: netlist layout
+	@mkdir -p runs/datasheet
+	@failed=0; for bench in $(RUNS_BENCHES); do \
+		echo "datasheet run: $$bench at $(RUNS_CORNERS)"; \
+		signoff sim $(RUNS) $$bench --corner $(RUNS_CORNERS) -j 2 \
+			--out build/signoff/runs/$$bench | tee runs/datasheet/$$bench.log || failed=1; \
+	done; \
+	python3 datasheet/runs_table.py runs/datasheet $(RUNS_CORNERS) > runs/datasheet_runs.md || failed=1; \
+	cat runs/datasheet_runs.md; exit $$failed
 
 # ngspice falls back to a transient op silently when the operating point
 # fails, so every run log of the sign-off is searched for it.
