@@ -48,7 +48,7 @@ while setting lt 3
   meas tran lone_low min v(out) from=10u to=13u
   let const.lone = lone_base - lone_low
   setplot const
-  echo "k = $&kk, CF = $&cc pF: out $&out_op V, CSA $&csa_op V, test peak $&lone V"
+  echo "setting k $&kk, CF $&cc pF: out $&out_op V, CSA $&csa_op V, test peak $&lone V"
   if setting = 0
     let lone_k8 = lone
     let out_k8 = out_op

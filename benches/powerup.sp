@@ -39,12 +39,12 @@ let const.lone = lone_base - lone_low
 setplot const
 
 * supply ramp from zero with no test pulse; every node starts at 0 V
-let tend = 30m
+let tend = 60m
 alterparam powerup = 1
 alterparam test = 0
-alterparam delay = 40m
+alterparam delay = 70m
 reset
-tran 20u $&tend uic
+tran 50u $&tend uic
 set ramp_plot = $curplot
 
 * each node and bias line: last time outside 1 mV of its operating point
@@ -134,13 +134,17 @@ while trial lt 9
   if trial = 1
     let delay = lo
   end
+
+  * round the delay to four digits, so that alterparam passes it exactly
+  let unit = 10^(floor(log10(delay)) - 3)
+  let delay = floor(delay/unit + 0.5)*unit
   let tstop = delay + 3u
   let before = delay - 20n
   let after = delay
   alterparam test = 0.1p
   alterparam delay = $&delay
   reset
-  tran 20u $&tstop uic
+  tran 50u $&tstop uic
   meas tran test_base find v(out) at=$&before
   meas tran test_low min v(out) from=$&after to=$&tstop
   let const.peak = test_base - test_low

@@ -89,16 +89,20 @@ while case lt 2
     if trial = 1
       let rate = hi
     end
+    * round the period to four digits, so that alterparam passes it exactly
     let per = 1/rate
-    let t7 = 10u + 6*per - 20n
-    let t8 = 10u + 7*per - 20n
+    let unit = 10^(floor(log10(per)) - 3)
+    let per = floor(per/unit + 0.5)*unit
+    let rate = 1/per
+    let t7 = 10u + 6*per - 1u
+    let t8 = 10u + 7*per - 1u
     let tstop = 10u + 7*per + 3u
     alterparam period = $&per
     reset
     tran 20u $&tstop
 
     * peak of the eighth hit against the first, and the CSA level before each
-    meas tran lone_base find v(out) at=9.98u
+    meas tran lone_base find v(out) at=9u
     meas tran lone_low min v(out) from=10u to=13u
     meas tran last_base find v(out) at=$&t8
     meas tran last_low min v(out) from=$&t8 to=$&tstop

@@ -21,6 +21,7 @@ let low_at = 0
 let high_at = 0
 let top = 0
 let last = 0
+let csa_last = 0
 let csa_back = 0
 let peak = 0
 let rest = 0
@@ -31,20 +32,19 @@ let case = 0
 while case lt 4
   let c = 8
   let q = 3.2p
-  let tend = 100m
+  let tend = 30m
   if case = 1
     let q = 32p
-    let tend = 300m
+    let tend = 80m
   end
   if case = 2
     let c = 1
     let q = 0.4p
-    let tend = 20m
   end
   if case = 3
     let c = 1
     let q = 4p
-    let tend = 100m
+    let tend = 80m
   end
   alterparam cf = $&c
 
@@ -84,6 +84,7 @@ while case lt 4
   let const.low_at = low_time
   let const.top = high
   let const.last = out_end
+  let const.csa_last = csa_end
   let csa_mark = csa_rest + 1m
   meas tran csa_time when v(xdut.csa)=$&csa_mark cross=last
   let const.csa_back = csa_time
@@ -95,10 +96,14 @@ while case lt 4
   end
   setplot const
 
-  * the output must end inside its band, or the run is too short to judge
+  * the output and the CSA must end inside their bands, or the run is too short to judge
   if abs(last - base) gt band
     echo "case $&case: the output is still outside its band at $&tend s"
     print output_not_recovered
+  end
+  if abs(csa_last - csa0) gt 1m
+    echo "case $&case: the CSA is still more than 1 mV off at $&tend s"
+    print csa_not_recovered
   end
   let out_time = low_at
   if high_at gt low_at
@@ -119,6 +124,10 @@ while case lt 4
     if trial = 1
       let delay = lo
     end
+
+    * round the delay to four digits, so that alterparam passes it exactly
+    let unit = 10^(floor(log10(delay)) - 3)
+    let delay = floor(delay/unit + 0.5)*unit
     let tstop = 10u + delay + 3u
     let before = 10u + delay - 20n
     let after = 10u + delay
