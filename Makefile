@@ -65,21 +65,18 @@ crossings: netlist
 
 # datasheet figures of the feedback chain, recovery, power-up and setting
 # changes, at the sign-off corners and the two crossings where the chain is
-# weakest, outside CI. Every bench runs before a failure stops the target, so
-# the table shows which figures are missing.
+# weakest, outside CI. A run that fails leaves its figures out of the log, and
+# the table marks them failed and stops the target.
 RUNS = datasheet/runs.toml
 RUNS_BENCHES = reset rate recovery powerup change
 RUNS_CORNERS = tt,slow_cold,fast_hot,ff_126_cold,fs_126_cold
 
 datasheet-runs: netlist layout
-	@mkdir -p runs/datasheet
-	@failed=0; for bench in $(RUNS_BENCHES); do \
-		echo "datasheet run: $$bench at $(RUNS_CORNERS)"; \
-		signoff sim $(RUNS) $$bench --corner $(RUNS_CORNERS) -j 2 \
-			--out build/signoff/runs/$$bench | tee runs/datasheet/$$bench.log || failed=1; \
-	done; \
-	python3 datasheet/runs_table.py runs/datasheet $(RUNS_CORNERS) > runs/datasheet_runs.md || failed=1; \
-	cat runs/datasheet_runs.md; exit $$failed
+	@mkdir -p runs
+	signoff sim $(RUNS) $(RUNS_BENCHES) --corner $(RUNS_CORNERS) -j 2 \
+		--out build/signoff/runs | tee runs/datasheet_runs.log || true
+	python3 datasheet/runs_table.py runs/datasheet_runs.log $(RUNS_CORNERS) > runs/datasheet_runs.md
+	@cat runs/datasheet_runs.md
 
 # ngspice falls back to a transient op silently when the operating point
 # fails, so every run log of the sign-off is searched for it.

@@ -85,31 +85,31 @@ foreach node out xdut.csa xdut.vbp xdut.vcg xdut.vcn xdut.vbn xdut.vref xdut.ibo
     let csa_at = settle
   end
   if index = 2
-    let vbp_mv = offset_mv
+    let vbp_uv = offset_mv*1e3
   end
   if index = 3
-    let vcg_mv = offset_mv
+    let vcg_uv = offset_mv*1e3
   end
   if index = 4
-    let vcn_mv = offset_mv
+    let vcn_uv = offset_mv*1e3
   end
   if index = 5
-    let vbn_mv = offset_mv
+    let vbn_uv = offset_mv*1e3
   end
   if index = 6
-    let vref_mv = offset_mv
+    let vref_uv = offset_mv*1e3
   end
   if index = 7
-    let ibo_mv = offset_mv
+    let ibo_uv = offset_mv*1e3
   end
   if index = 8
-    let ibb_mv = offset_mv
+    let ibb_uv = offset_mv*1e3
   end
   if index = 9
-    let ibr_mv = offset_mv
+    let ibr_uv = offset_mv*1e3
   end
   if index = 10
-    let chain_gate_mv = offset_mv
+    let chain_gate_uv = offset_mv*1e3
   end
   if index gt 1
     if abs(offset_mv) gt abs(bias_worst_mv)
@@ -180,6 +180,6 @@ let baseline_ms = out_at*1e3
 let csa_ms = csa_at*1e3
 let test_ms = hi*1e3
 print baseline_ms csa_ms test_ms bias_settle_ms bias_worst_mv
-print vbp_mv vcg_mv vcn_mv vbn_mv vref_mv ibo_mv ibb_mv ibr_mv chain_gate_mv
+print vbp_uv vcg_uv vcn_uv vbn_uv vref_uv ibo_uv ibb_uv ibr_uv chain_gate_uv
 .endc
 .end

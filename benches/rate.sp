@@ -29,6 +29,8 @@ let small_change_pct = 0
 let full_capacity_rate_hz = 0
 let full_rate_hz = 0
 let full_change_pct = 0
+let small_over_pct = 0
+let full_over_pct = 0
 let capacity = 0
 let level0 = 0
 let first = 0
@@ -125,6 +127,7 @@ while case lt 2
         echo "the train at 1.5 times the mean-current limit passes"
         print upper_end_passed
       end
+      let change_over = change
     end
     if trial gt 1
       if good = 1
@@ -143,15 +146,17 @@ while case lt 2
     let small_capacity_rate_hz = limit
     let small_rate_hz = sqrt(lo*hi)
     let small_change_pct = change_max
+    let small_over_pct = change_over
   else
     let full_capacity_rate_hz = limit
     let full_rate_hz = sqrt(lo*hi)
     let full_change_pct = change_max
+    let full_over_pct = change_over
   end
   let case = case + 1
 end
 
-print small_capacity_rate_hz small_rate_hz small_change_pct
-print full_capacity_rate_hz full_rate_hz full_change_pct
+print small_capacity_rate_hz small_rate_hz small_change_pct small_over_pct
+print full_capacity_rate_hz full_rate_hz full_change_pct full_over_pct
 .endc
 .end

@@ -11,12 +11,14 @@ FIGURES = [
     ("reset", "gate_pa", "Chain current without leakage, CF = 1 pF (pA)"),
     ("reset", "capacity_cf8_pa", "Reset capacity, CSA level up 0.1 V, CF = 8 pF (pA)"),
     ("reset", "gate_cf8_pa", "Chain current without leakage, CF = 8 pF (pA)"),
-    ("rate", "small_capacity_rate_hz", "Highest rate of 0.1 pC, CF = 1 pF, mean current at the capacity (Hz)"),
-    ("rate", "small_rate_hz", "Rate of 0.1 pC, CF = 1 pF, with the 8th peak within 1% and the CSA level settled (Hz)"),
-    ("rate", "small_change_pct", "Largest 8th-peak change below that rate, 0.1 pC (%)"),
-    ("rate", "full_capacity_rate_hz", "Highest rate of 3.2 pC, CF = 8 pF, mean current at the capacity (Hz)"),
-    ("rate", "full_rate_hz", "Rate of 3.2 pC, CF = 8 pF, with the 8th peak within 1% and the CSA level settled (Hz)"),
-    ("rate", "full_change_pct", "Largest 8th-peak change below that rate, 3.2 pC (%)"),
+    ("rate", "small_rate_hz", "0.1 pC at CF = 1 pF: highest rate, 8th peak within 1% and CSA level settled (Hz)"),
+    ("rate", "small_capacity_rate_hz", "0.1 pC at CF = 1 pF: rate whose mean current is the reset capacity (Hz)"),
+    ("rate", "small_change_pct", "0.1 pC at CF = 1 pF: largest 8th-peak change up to the highest rate (%)"),
+    ("rate", "small_over_pct", "0.1 pC at CF = 1 pF: 8th-peak change at 1.5 times the capacity rate (%)"),
+    ("rate", "full_rate_hz", "3.2 pC at CF = 8 pF: highest rate, 8th peak within 1% and CSA level settled (Hz)"),
+    ("rate", "full_capacity_rate_hz", "3.2 pC at CF = 8 pF: rate whose mean current is the reset capacity (Hz)"),
+    ("rate", "full_change_pct", "3.2 pC at CF = 8 pF: largest 8th-peak change up to the highest rate (%)"),
+    ("rate", "full_over_pct", "3.2 pC at CF = 8 pF: 8th-peak change at 1.5 times the capacity rate (%)"),
     ("recovery", "full8_out_us", "3.2 pC at CF = 8 pF: output within 1% of full scale (us)"),
     ("recovery", "full8_test_ms", "3.2 pC at CF = 8 pF: 0.1 pC test peak within 1% (ms)"),
     ("recovery", "full8_csa_ms", "3.2 pC at CF = 8 pF: CSA level within 1 mV (ms)"),
@@ -33,15 +35,15 @@ FIGURES = [
     ("powerup", "csa_ms", "Power-up: CSA level within 1 mV (ms)"),
     ("powerup", "test_ms", "Power-up: 0.1 pC test peak within 1% (ms)"),
     ("powerup", "bias_settle_ms", "Power-up: slowest bias line within 1 mV (ms)"),
-    ("powerup", "vbp_mv", "Power-up: vbp at 60 ms against its operating point (mV)"),
-    ("powerup", "vcg_mv", "Power-up: vcg at 60 ms against its operating point (mV)"),
-    ("powerup", "vcn_mv", "Power-up: vcn at 60 ms against its operating point (mV)"),
-    ("powerup", "vbn_mv", "Power-up: vbn at 60 ms against its operating point (mV)"),
-    ("powerup", "vref_mv", "Power-up: vref at 60 ms against its operating point (mV)"),
-    ("powerup", "ibo_mv", "Power-up: ibo at 60 ms against its operating point (mV)"),
-    ("powerup", "ibb_mv", "Power-up: ibb at 60 ms against its operating point (mV)"),
-    ("powerup", "ibr_mv", "Power-up: ibr at 60 ms against its operating point (mV)"),
-    ("powerup", "chain_gate_mv", "Power-up: chain gate at 60 ms against its operating point (mV)"),
+    ("powerup", "vbp_uv", "Power-up: vbp at 60 ms against its operating point (uV)"),
+    ("powerup", "vcg_uv", "Power-up: vcg at 60 ms against its operating point (uV)"),
+    ("powerup", "vcn_uv", "Power-up: vcn at 60 ms against its operating point (uV)"),
+    ("powerup", "vbn_uv", "Power-up: vbn at 60 ms against its operating point (uV)"),
+    ("powerup", "vref_uv", "Power-up: vref at 60 ms against its operating point (uV)"),
+    ("powerup", "ibo_uv", "Power-up: ibo at 60 ms against its operating point (uV)"),
+    ("powerup", "ibb_uv", "Power-up: ibb at 60 ms against its operating point (uV)"),
+    ("powerup", "ibr_uv", "Power-up: ibr at 60 ms against its operating point (uV)"),
+    ("powerup", "chain_gate_uv", "Power-up: chain gate at 60 ms against its operating point (uV)"),
     ("change", "en_down_mv", "en 8 to 1: false pulse at the output (mV)"),
     ("change", "en_down_fc", "en 8 to 1: false pulse as charge (fC)"),
     ("change", "en_down_out_ms", "en 8 to 1: output within 1 mV (ms)"),
@@ -61,7 +63,7 @@ FIGURES = [
 ]
 
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
-PAIR = re.compile(r"(\w+)=(-?[0-9.]+(?:e[-+]?[0-9]+)?)(?=, |$)")
+PAIR = re.compile(r"(\w+)=(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)(?=, |$)")
 
 
 def read_log(path, bench):
@@ -84,20 +86,17 @@ def number(value):
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit("usage: runs_table.py LOG_FOLDER CORNER,CORNER,...")
-    folder = Path(sys.argv[1])
+        sys.exit("usage: runs_table.py LOG CORNER,CORNER,...")
+    log = Path(sys.argv[1])
     corners = sys.argv[2].split(",")
 
-    # read every bench's log
+    # read every bench's lines of the log
+    if not log.exists():
+        sys.exit(f"missing {log}")
     logs = {}
     for bench in dict.fromkeys(bench for bench, _, _ in FIGURES):
-        path = folder / f"{bench}.log"
-        if path.exists():
-            logs[bench] = read_log(path, bench)
-            print(f"read {path}: {len(logs[bench])} corners", file=sys.stderr)
-        else:
-            print(f"missing {path}", file=sys.stderr)
-            logs[bench] = {}
+        logs[bench] = read_log(log, bench)
+        print(f"{bench}: figures at {', '.join(logs[bench]) or 'no corner'}", file=sys.stderr)
 
     # one row a figure, one column a corner
     missing = 0
