@@ -2,7 +2,7 @@
 .param k=8 cf=1 test=0
 .include runs.inc
 
-* test pulse for the reference peaks, and the fine time grid at both edges
+* place the test pulse for the reference peaks, and the fine time grid at both edges
 xtest in hit start=10u charge={test}
 xgrid1 grid start={tchange}
 xgrid2 grid start={tback}
@@ -11,7 +11,7 @@ xgrid2 grid start={tback}
 .control
 set num_threads=1
 
-* state lives in the const plot, since each analysis makes a plot of its own
+* keep state in the const plot, since each analysis makes a plot of its own
 setplot const
 let lone = 0
 let out_op = 0
@@ -23,7 +23,7 @@ let last = 0
 let settle = 0
 let hold = 10m
 
-* reference peak and operating point at k = 8 and 1 with CF = 1 pF, and at k = 8 with 8 pF
+* measure the reference peak and operating point at k = 8 and 1 with CF = 1 pF, and at k = 8 with 8 pF
 let setting = 0
 while setting lt 3
   let kk = 8
@@ -67,7 +67,7 @@ while setting lt 3
   let setting = setting + 1
 end
 
-* en from k = 8 to 1 and back, then cf from 1 to 8 pF and back, each held 10 ms
+* switch en from k = 8 to 1 and back, then cf from 1 to 8 pF and back, each held 10 ms
 let run = 0
 while run lt 2
   alterparam k = 8
@@ -110,7 +110,7 @@ while run lt 2
       end
     end
 
-    * false pulse, the larger excursion of out from its level before the edge
+    * take the false pulse as the larger excursion of out from its level before the edge
     setplot $run_plot
     meas tran edge_base find v(out) at=$&ahead
     meas tran edge_high max v(out) from=$&start to=$&stop
@@ -125,7 +125,7 @@ while run lt 2
     end
     let false_fc = 100*false_mv*1m/ref
 
-    * settling of out and of the CSA, last time outside 1 mV of the new operating point
+    * find when out and the CSA last left 1 mV of the new operating point
     let index = 0
     foreach node out xdut.csa
       let final = out_final

@@ -2,16 +2,17 @@
 .param k=8 cf=1 test=0 delay=10u
 .include runs.inc
 
-* test pulse on the fine time grid
+* place the test pulse on the fine time grid
 xtest in hit start={delay} charge={test}
 xgrid grid start={delay}
 .save v(out) v(in) v(xdut.csa) v(xdut.vbp) v(xdut.vcg) v(xdut.vcn) v(xdut.vbn)
 .save v(xdut.vref) v(xdut.ibo) v(xdut.ibb) v(xdut.ibr) v(xdut.xcsa.xrfb.g)
+.save v(xdut.xshaper.xota.gn) v(xdut.xbuffer.gs)
 
 .control
 set num_threads=1
 
-* state lives in the const plot, since each analysis makes a plot of its own
+* keep state in the const plot, since each analysis makes a plot of its own
 setplot const
 let lone = 0
 let final = 0
@@ -24,11 +25,11 @@ let good = 0
 let bias_settle_ms = 0
 let bias_worst_mv = 0
 
-* operating point at the full supply
+* solve the operating point at the full supply
 op
 set op_plot = $curplot
 
-* lone test pulse at the full supply, whose peak is the reference
+* measure the lone test pulse at the full supply, whose peak is the reference
 alterparam test = 0.1p
 alterparam delay = 10u
 reset
@@ -38,19 +39,19 @@ meas tran lone_low min v(out) from=10u to=13u
 let const.lone = lone_base - lone_low
 setplot const
 
-* supply ramp from zero with no test pulse; every node starts at 0 V
-let tend = 60m
+* ramp the supply from zero with no test pulse, every node starting at 0 V
+let tend = 200m
 alterparam powerup = 1
 alterparam test = 0
-alterparam delay = 70m
+alterparam delay = 1
 reset
-tran 50u $&tend uic
+tran 100u $&tend uic
 set ramp_plot = $curplot
 
-* each node and bias line: last time outside 1 mV of its operating point
+* find when each node and bias line last left 1 mV of its operating point
 setplot const
 let index = 0
-foreach node out xdut.csa xdut.vbp xdut.vcg xdut.vcn xdut.vbn xdut.vref xdut.ibo xdut.ibb xdut.ibr xdut.xcsa.xrfb.g
+foreach node out xdut.csa xdut.vbp xdut.vcg xdut.vcn xdut.vbn xdut.vref xdut.ibo xdut.ibb xdut.ibr xdut.xcsa.xrfb.g xdut.xshaper.xota.gn xdut.xbuffer.gs
   setplot $op_plot
   let const.final = v($node)
   setplot $ramp_plot
@@ -111,6 +112,12 @@ foreach node out xdut.csa xdut.vbp xdut.vcg xdut.vcn xdut.vbn xdut.vref xdut.ibo
   if index = 10
     let chain_gate_uv = offset_mv*1e3
   end
+  if index = 11
+    let ota_gate_uv = offset_mv*1e3
+  end
+  if index = 12
+    let sink_gate_uv = offset_mv*1e3
+  end
   if index gt 1
     if abs(offset_mv) gt abs(bias_worst_mv)
       let bias_worst_mv = offset_mv
@@ -122,9 +129,10 @@ foreach node out xdut.csa xdut.vbp xdut.vcg xdut.vcn xdut.vbn xdut.vref xdut.ibo
   let index = index + 1
 end
 
-* test pulse after the ramp starts: must pass late, then search down to 10 us
+* search the test pulse delay, which must pass at twice the CSA's settling,
+* down to 10 us
 let lo = 10u
-let hi = 2*out_at
+let hi = 2*csa_at
 let trial = 0
 while trial lt 9
   let delay = sqrt(lo*hi)
@@ -154,7 +162,7 @@ while trial lt 9
   echo "trial $&trial: test pulse $&delay s after the ramp, peak error $&error %, pass $&good"
   if trial = 0
     if good = 0
-      echo "the test pulse is not within 1% at twice the output's settling time"
+      echo "the test pulse is not within 1% at twice the CSA's settling time"
       print late_test_failed
     end
   end
@@ -180,6 +188,6 @@ let baseline_ms = out_at*1e3
 let csa_ms = csa_at*1e3
 let test_ms = hi*1e3
 print baseline_ms csa_ms test_ms bias_settle_ms bias_worst_mv
-print vbp_uv vcg_uv vcn_uv vbn_uv vref_uv ibo_uv ibb_uv ibr_uv chain_gate_uv
+print vbp_uv vcg_uv vcn_uv vbn_uv vref_uv ibo_uv ibb_uv ibr_uv chain_gate_uv ota_gate_uv sink_gate_uv
 .endc
 .end

@@ -2,10 +2,10 @@
 .param k=8 cf=1 charge=0.1p period=1m t0=10u
 .include runs.inc
 
-* DC leakage for the capacity sweep
+* add DC leakage for the capacity sweep
 ileak in 0 dc 0
 
-* eight hits, the first and the last two on the fine time grid
+* place eight hits, the first and the last on the fine time grid
 xh1 in hit start={t0} charge={charge}
 xh2 in hit start={t0+1*period} charge={charge}
 xh3 in hit start={t0+2*period} charge={charge}
@@ -21,7 +21,7 @@ xg8 grid start={t0+7*period}
 .control
 set num_threads=1
 
-* state lives in the const plot, since each analysis makes a plot of its own
+* keep state in the const plot, since each analysis makes a plot of its own
 setplot const
 let small_capacity_rate_hz = 0
 let small_rate_hz = 0
@@ -41,7 +41,7 @@ let creep = 0
 let good = 0
 let case = 0
 
-* cases: 0.1 pC at CF = 1 pF, then full scale at CF = 8 pF
+* run 0.1 pC at CF = 1 pF, then full scale at CF = 8 pF
 while case lt 2
   let q = 0.1p
   let c = 1
@@ -103,7 +103,7 @@ while case lt 2
     reset
     tran 20u $&tstop
 
-    * peak of the eighth hit against the first, and the CSA level before each
+    * compare the eighth peak with the first, and the CSA level before each
     meas tran lone_base find v(out) at=9u
     meas tran lone_low min v(out) from=10u to=13u
     meas tran last_base find v(out) at=$&t8

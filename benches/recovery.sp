@@ -2,7 +2,7 @@
 .param k=8 cf=8 charge=3.2p test=0 delay=1m t0=10u
 .include runs.inc
 
-* large hit, then the test pulse on the fine time grid
+* place the large hit, then the test pulse on the fine time grid
 xbig in hit start={t0} charge={charge}
 xtest in hit start={t0+delay} charge={test}
 xgrid grid start={t0+delay}
@@ -11,7 +11,7 @@ xgrid grid start={t0+delay}
 .control
 set num_threads=1
 
-* state lives in the const plot, since each analysis makes a plot of its own
+* keep state in the const plot, since each analysis makes a plot of its own
 setplot const
 let lone = 0
 let base = 0
@@ -28,7 +28,7 @@ let rest = 0
 let good = 0
 let case = 0
 
-* cases: full scale and ten times it, at CF = 8 pF and at CF = 1 pF
+* run full scale and ten times it, at CF = 8 pF and at CF = 1 pF
 while case lt 4
   let c = 8
   let q = 3.2p
@@ -48,7 +48,7 @@ while case lt 4
   end
   alterparam cf = $&c
 
-  * lone test pulse, whose peak is the reference
+  * measure the lone test pulse, whose peak is the reference
   if case ne 1
     if case ne 3
       alterparam charge = 0
@@ -63,7 +63,7 @@ while case lt 4
     end
   end
 
-  * large hit alone, with full scale at the output from the test pulse
+  * run the large hit alone, with full scale at the output from the test pulse
   alterparam charge = $&q
   alterparam test = 0
   alterparam delay = $&tend
@@ -96,7 +96,7 @@ while case lt 4
   end
   setplot const
 
-  * the output and the CSA must end inside their bands, or the run is too short to judge
+  * check that the output and the CSA end inside their bands, or the run is too short to judge
   if abs(last - base) gt band
     echo "case $&case: the output is still outside its band at $&tend s"
     print output_not_recovered
@@ -112,7 +112,7 @@ while case lt 4
   let out_time = out_time - 10u
   echo "case $&case: output back within 1% of full scale after $&out_time s, CSA within 1 mV after $&csa_back s"
 
-  * test pulse after the hit: must pass late, search down to the output's recovery
+  * search the test pulse delay, which must pass late, down to the output's recovery
   let lo = out_time
   let hi = 2*csa_back
   let trial = 0

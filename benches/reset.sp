@@ -2,14 +2,14 @@
 .param k=8 cf=1
 .include runs.inc
 
-* leakage of the detector's own sign, drawn out of in
+* draw leakage of the detector's own sign out of in
 ileak in 0 dc 0
 .save v(xdut.csa) @n.xdut.xcsa.xrfb.xr1.nsg13_lv_nmos[ids]
 
 .control
 set num_threads=1
 
-* state lives in the const plot, since each analysis makes a plot of its own
+* keep state in the const plot, since each analysis makes a plot of its own
 setplot const
 let level0 = 0
 let gate = 0
@@ -17,7 +17,7 @@ let capacity = 0
 let chain = 0
 let case = 0
 
-* CF = 1 pF, then 8 pF, whose feedback-group legs raise the chain current
+* run CF = 1 pF, then 8 pF, whose feedback-group legs raise the chain current
 while case lt 2
   let c = 1
   if case = 1

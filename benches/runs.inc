@@ -1,28 +1,28 @@
 * Channel for the datasheet runs
-* The fixture of channel.inc, with the supply, en and cf as waveforms. powerup = 1
-* ramps vdd, iref and the high settings from zero over ramp. en steps from k to
-* k2 at tchange and back at tback, and cf from cf to cf2, with edges of edge.
 .include spice/slice_array.spice
 .include spice/csa.spice
 .include spice/shaper.spice
 .include spice/woodstack.spice
 xdut in out iref en0 en1 en2 en3 en4 en5 en6 en7 cf0 cf1 cf2 vdd 0 woodstack
 
+* Set powerup = 1 to ramp vdd, iref and the high settings from zero over ramp.
+* en steps from k to k2 at tchange and back at tback, and cf from cf to cf2,
+* with edges of edge. Otherwise this is the fixture of channel.inc.
 .param k2={k} cf2={cf}
 .param powerup=0 ramp=1u edge=10n tchange=1 tback=2
 .param rise={10n+ramp}
 
-* supply and reference
+* ramp the supply and reference
 vdd vdd 0 pwl(0 {vdd*(1-powerup)} 10n {vdd*(1-powerup)} {rise} {vdd})
 iref vdd iref pwl(0 {10u*(1-powerup)} 10n {10u*(1-powerup)} {rise} 10u)
 
-* one digital setting line: level before, after tchange, after tback
+* drive one setting line before tchange, until tback and after
 .subckt setting s before=0 after=0
 v1 s 0 pwl(0 {before*(1-powerup)} 10n {before*(1-powerup)} {rise} {before}
 + {tchange} {before} {tchange+edge} {after} {tback} {after} {tback+edge} {before})
 .ends setting
 
-* slice enables through 1 kOhm, en0 to en(k-1) high
+* drive the slice enables through 1 kOhm, en0 to en(k-1) high
 xen0 en0s setting before={vdd*(k>=1)} after={vdd*(k2>=1)}
 xen1 en1s setting before={vdd*(k>=2)} after={vdd*(k2>=2)}
 xen2 en2s setting before={vdd*(k>=3)} after={vdd*(k2>=3)}
@@ -40,7 +40,7 @@ ren5 en5s en5 1k
 ren6 en6s en6 1k
 ren7 en7s en7 1k
 
-* feedback code through 1 kOhm, CF = (1 + code) pF
+* drive the feedback code through 1 kOhm, CF = (1 + code) pF
 xcf0 cf0s setting before={vdd*(floor((cf-1)/1)-2*floor((cf-1)/2))} after={vdd*(floor((cf2-1)/1)-2*floor((cf2-1)/2))}
 xcf1 cf1s setting before={vdd*(floor((cf-1)/2)-2*floor((cf-1)/4))} after={vdd*(floor((cf2-1)/2)-2*floor((cf2-1)/4))}
 xcf2 cf2s setting before={vdd*floor((cf-1)/4)} after={vdd*floor((cf2-1)/4)}
@@ -48,12 +48,12 @@ rcf0 cf0s cf0 1k
 rcf1 cf1s cf1 1k
 rcf2 cf2s cf2 1k
 
-* detector and chip load
+* add the detector and chip load
 cdet in 0 10p
 cload out 0 10p
 rload out 0 1meg
 
-* charge pulse, 2 ns edges and 10 ns width, electron charge leaving in
+* draw a charge pulse of 2 ns edges and 10 ns width out of in
 .subckt hit n start=1 charge=0
 i1 n 0 pwl(0 0 {start} 0 {start+2n} {charge/10n} {start+10n} {charge/10n} {start+12n} 0)
 .ends hit
