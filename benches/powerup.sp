@@ -129,10 +129,13 @@ foreach node out xdut.csa xdut.vbp xdut.vcg xdut.vcn xdut.vbn xdut.vref xdut.ibo
   let index = index + 1
 end
 
-* search the test pulse delay, which must pass at twice the CSA's settling,
-* down to 10 us
+* search the test pulse delay, which must pass at twice the later settling of
+* out and the CSA, down to 10 us
 let lo = 10u
-let hi = 2*csa_at
+let hi = 2*out_at
+if csa_at gt out_at
+  let hi = 2*csa_at
+end
 let trial = 0
 while trial lt 9
   let delay = sqrt(lo*hi)
@@ -162,7 +165,7 @@ while trial lt 9
   echo "trial $&trial: test pulse $&delay s after the ramp, peak error $&error %, pass $&good"
   if trial = 0
     if good = 0
-      echo "the test pulse is not within 1% at twice the CSA's settling time"
+      echo "the test pulse is not within 1% at twice the settling time"
       print late_test_failed
     end
   end
