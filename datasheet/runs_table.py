@@ -8,9 +8,9 @@ from pathlib import Path
 # bench, figure, description
 FIGURES = [
     ("reset", "capacity_pa", "Reset capacity, CSA level up 0.1 V, CF = 1 pF (pA)"),
-    ("reset", "gate_pa", "Chain current without leakage, CF = 1 pF (pA)"),
+    ("reset", "gate_pa", "Chain current at rest, CF = 1 pF (pA)"),
     ("reset", "capacity_cf8_pa", "Reset capacity, CSA level up 0.1 V, CF = 8 pF (pA)"),
-    ("reset", "gate_cf8_pa", "Chain current without leakage, CF = 8 pF (pA)"),
+    ("reset", "gate_cf8_pa", "Chain current at rest, CF = 8 pF (pA)"),
     ("rate", "small_rate_hz", "0.1 pC at CF = 1 pF: highest rate, 8th peak within 1% and CSA level settled (Hz)"),
     ("rate", "small_capacity_rate_hz", "0.1 pC at CF = 1 pF: rate whose mean current is the reset capacity (Hz)"),
     ("rate", "small_change_pct", "0.1 pC at CF = 1 pF: largest 8th-peak change up to the highest rate (%)"),
