@@ -8,6 +8,8 @@ SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 CONFIG = signoff/woodstack.toml
 CROSSINGS = crossings/crossings.toml
+# cores for the long runs outside CI
+JOBS ?= 2
 TYP = build/signoff/woodstack.sim.enc/spec/enc/tt_cf_1_k_8
 
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
@@ -58,7 +60,7 @@ corners: netlist
 # every row at the crossings of the specification's ranges, outside CI
 crossings: netlist
 	@mkdir -p runs
-	signoff run $(CROSSINGS) --only spec -v | tee runs/crossings.log
+	signoff run $(CROSSINGS) --only spec -v -j $(JOBS) | tee runs/crossings.log
 	cp build/signoff/crossings/spec/table.md runs/crossings.md
 	cp build/signoff/crossings/spec/values.csv runs/crossings.csv
 	python3 crossings/table.py $(CROSSINGS) runs/crossings.csv > runs/crossings_by_corner.md
@@ -73,10 +75,10 @@ RUNS_CORNERS = tt,slow_cold,fast_hot,ff_126_cold,fs_126_cold
 
 datasheet-runs: netlist layout
 	@mkdir -p runs
-	signoff sim $(RUNS) $(RUNS_BENCHES) --corner $(RUNS_CORNERS) -j 2 \
+	signoff sim $(RUNS) $(RUNS_BENCHES) --corner $(RUNS_CORNERS) -j $(JOBS) \
 		--out build/signoff/runs | tee runs/datasheet_runs.log || true
-	python3 datasheet/runs_table.py runs/datasheet_runs.log $(RUNS_CORNERS) > runs/datasheet_runs.md
-	@cat runs/datasheet_runs.md
+	python3 datasheet/runs_table.py runs/datasheet_runs.log $(RUNS_CORNERS) > doc/datasheet_runs.md
+	@cat doc/datasheet_runs.md
 
 # ngspice falls back to a transient op silently when the operating point
 # fails, so every run log of the sign-off is searched for it.
