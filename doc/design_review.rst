@@ -252,3 +252,44 @@ with the extracted per-slice loads as lumped capacitors.
      - ``.nodeset`` on the bias lines and channel nodes in the decks, and
        ``make test`` fails on any transient op in a sign-off run log.
      - ``make test``.
+
+Review of the MCF gate switch
+-----------------------------
+
+The switch on each slice's MCF gate (mcg and mcu, finding L2) changes the
+slice, so it was reviewed by one reviewer who had the specification, the plan
+and the change (netlists before and after). The reviewer ran own decks on the
+schematic netlists with the drawn array's wiring as lumped capacitors, at the
+three sign-off corners and up to five crossings, and found no case that fails a
+row or leaves less than 10% margin on one. The worst CSA loop margin after the
+change is 63.2 deg at slow_cold, k = 8 (63.8 before). The seven off slices
+draw 0.05 to 2.9 nA from out at 3.91 pC, k = 1, against 15.5 uA before at
+slow_cold. ENC at fast_hot moves from 208.40 to 208.42 e-. The extracted array,
+mismatch and the shaper loop were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - Switching seven slices on at once discharges each cg from vdd onto
+       the shared vcg filter. vcg steps by 44.0 mV at slow_cold (10.6 mV
+       before) and 53.6 mV at fast_hot, and settles within 1 mV in 115 us
+       (72 us before). The CSA output moves by 0.5 mV or less.
+     - other
+     - None in the circuit, because the feedback chain's settling after an
+       ``en`` change takes milliseconds. The datasheet's settling after an
+       ``en`` change is measured on the final circuit.
+     - Reviewer's decks; ``change`` bench of ``make datasheet-runs``.
+   * - G2
+     - The change's gain figures were quoted at 3.2 pC, where fast_hot gives
+       0.003%. The ``gain_change`` row is judged at 1 pC, where fast_hot gives
+       1.33% (1.37% before the change).
+     - margin, as M1
+     - The whole run quotes the 1 pC row beside the full-scale rows.
+     - ``gain_change`` and ``gain_change_full`` in the whole run.
