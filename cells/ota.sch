@@ -29,16 +29,19 @@ T {2 pF coupling} 1620 95 0 0 0.2 0.2 {}
 T {pseudo-resistor near threshold,
 about 30 MOhm} 1650 335 0 0 0.2 0.2 {}
 T {compensation} 1840 -200 0 0 0.4 0.4 {layer=4}
-T {triode nulling device, about 0.9 kOhm} 2020 -25 0 0 0.2 0.2 {}
+T {triode nulling device, about 0.9 kOhm,
+nine fingers of mzr} 2020 -25 0 0 0.2 0.2 {}
 T {Miller cap, half of 18 pF} 2120 215 0 0 0.2 0.2 {}
 T {nulling bias} 1840 520 0 0 0.4 0.4 {layer=4}
 T {mz sees the VSG of mzr, and mr5 runs at the current density
 of m5, so mz's channel conductance follows gm of m5 over
 process, supply and temperature. A fixed resistor that was
 right at the sign-off corners left 50 degrees at fast, hot,
-1.26 V with slow passives.} 1840 550 0 0 0.25 0.25 {}
+1.26 V with slow passives. mzr runs near weak inversion, because
+the stack of mr5 and mzr must leave mzs saturated at ss, 1.14 V
+and -20 C.} 1840 550 0 0 0.25 0.25 {}
 T {m5 at 1/10} 2050 695 0 0 0.2 0.2 {}
-T {one finger of mz, strong inversion} 2050 815 0 0 0.2 0.2 {}
+T {one finger of mz, 6 to 7 times the density of m5} 2050 815 0 0 0.2 0.2 {}
 T {copy of the bias input} 2050 935 0 0 0.2 0.2 {}
 N 1900 720 1900 780 {lab=rep}
 N 1900 840 1900 900 {lab=rz}
@@ -181,8 +184,8 @@ C {devices/lab_pin.sym} 1500 300 0 0 {name=l27 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1500 420 0 0 {name=l28 sig_type=std_logic lab=gn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=mz
 l=0.5u
-w=36u
-ng=18
+w=90u
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -232,7 +235,7 @@ C {devices/lab_pin.sym} 1900 660 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 750 0 0 {name=l45 sig_type=std_logic lab=rep}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 810 0 0 {name=mzr
 l=0.5u
-w=2u
+w=10u
 ng=1
 m=1
 model=sg13_lv_pmos
