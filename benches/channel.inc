@@ -17,4 +17,4 @@ xdut in out iref en0 en1 en2 en3 en4 en5 en6 en7 cf0 cf1 cf2 vdd 0 woodstack
 .nodeset v(in)={0.258-1.37*(vdd-1.2)} v(xdut.csa)={0.346-1.30*(vdd-1.2)}
 .nodeset v(xdut.xcsa.xrfb.g)={0.428-3.40*(vdd-1.2)}
 .nodeset v(xdut.xshaper.ota)={0.931+1.25*(vdd-1.2)} v(xdut.rc)={0.931+1.25*(vdd-1.2)}
-.nodeset v(out)={0.648+2.26*(vdd-1.2)}
+.nodeset v(out)={0.666+2.32*(vdd-1.2)}

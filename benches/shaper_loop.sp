@@ -24,7 +24,7 @@ xbuffer rc out ibb vdd 0 buffer
 .nodeset v(in)={0.258-1.37*(vdd-1.2)} v(csa)={0.346-1.30*(vdd-1.2)}
 .nodeset v(xcsa.xrfb.g)={0.428-3.40*(vdd-1.2)}
 .nodeset v(x)={0.931+1.25*(vdd-1.2)} v(rc)={0.931+1.25*(vdd-1.2)}
-.nodeset v(out)={0.648+2.26*(vdd-1.2)}
+.nodeset v(out)={0.666+2.32*(vdd-1.2)}
 
 .control
 set num_threads=1

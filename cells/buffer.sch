@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {Shaper output buffer} -500 -700 0 0 0.6 0.6 {layer=4}
-T {sink, 72 times the bias input} -80 -420 0 0 0.4 0.4 {layer=4}
+T {sink, 40 times the bias input} -80 -420 0 0 0.4 0.4 {layer=4}
 T {diode for the 5 uA bias input} 150 -25 0 0 0.2 0.2 {}
-T {16 kOhm, 72 times xrs} 120 95 0 0 0.2 0.2 {}
+T {16 kOhm, 40 times xrs} 120 95 0 0 0.2 0.2 {}
 T {sink gate filter} 520 -420 0 0 0.4 0.4 {layer=4}
 T {Noise on the sink gate passes to out at every frequency below
 the last pole, so the filter corner is held near 50 Hz.
@@ -21,20 +21,14 @@ T {start-up diode, off once the gate
 has charged} 1250 -25 0 0 0.2 0.2 {}
 T {15 pF, three make 45 pF} 1920 -25 0 0 0.2 0.2 {}
 T {follower} 2220 -420 0 0 0.4 0.4 {layer=4}
-T {weak inversion, 1/gm about 90 Ohm at 400 uA} 2450 -145 0 0 0.2 0.2 {}
+T {weak inversion, VGS 0.26 V at 220 uA} 2450 -145 0 0 0.2 0.2 {}
 T {weak inversion, saturated down to
 0.2 V} 2450 -25 0 0 0.2 0.2 {}
-T {220 Ohm, cuts the gate noise gain
+T {400 Ohm, cuts the gate noise gain
 to about 0.2} 2420 95 0 0 0.2 0.2 {}
 T {last RC, with the 10 pF chip load} 2820 -420 0 0 0.4 0.4 {layer=4}
-T {The follower's 1/gm is about a fifth of the last pole's
-resistance and drifts with neither resistor corner, which
-narrows the peaking-time spread. Cout is large so that R4
-can be small, and the sink carries 400 uA so that it
-still outruns Cout at full scale.} 2820 -390 0 0 0.25 0.25 {}
-T {R4 is 56 Ohm of rsil and 0.34 kOhm of rhigh,
-(R4 + 1/gm)(Cout + 10 pF) = 220 ns} 2800 145 0 0 0.2 0.2 {}
-T {18.75 pF, twenty-four make Cout = 450 pF} 4020 -25 0 0 0.2 0.2 {}
+T {1.46 kOhm, R4 (Cout + 10 pF) = 234 ns} 3020 -25 0 0 0.2 0.2 {}
+T {18.75 pF, eight make Cout = 150 pF} 4020 -25 0 0 0.2 0.2 {}
 N 0 0 70 0 {lab=vss}
 N 0 -30 0 -60 {lab=ib}
 N 0 30 0 60 {lab=degd}
@@ -66,15 +60,13 @@ N 2300 30 2300 60 {lab=deg}
 N 2300 60 2300 90 {lab=deg}
 N 2300 150 2300 180 {lab=vss}
 N 2900 -30 2900 -60 {lab=src}
-N 2900 30 2900 60 {lab=r4m}
-N 3030 -30 3030 -60 {lab=r4m}
-N 3030 30 3030 60 {lab=out}
+N 2900 30 2900 60 {lab=out}
 N 3200 -30 3200 -60 {lab=out}
 N 3300 -30 3300 -60 {lab=out}
 N 3400 -30 3400 -60 {lab=out}
 N 3500 -30 3500 -60 {lab=out}
 N 3600 -30 3600 -60 {lab=out}
-N 3160 -60 5500 -60 {lab=out}
+N 3160 -60 3900 -60 {lab=out}
 N 3700 -30 3700 -60 {lab=out}
 N 3700 30 3700 60 {lab=vss}
 N 3800 -30 3800 -60 {lab=out}
@@ -86,7 +78,7 @@ N 3300 30 3300 60 {lab=vss}
 N 3400 30 3400 60 {lab=vss}
 N 3500 30 3500 60 {lab=vss}
 N 3600 30 3600 60 {lab=vss}
-N 3160 60 5500 60 {lab=vss}
+N 3160 60 3900 60 {lab=vss}
 C {devices/ipin.sym} -500 -300 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -500 -260 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -500 -220 0 0 {name=p3 lab=ib}
@@ -166,8 +158,8 @@ C {devices/lab_pin.sym} 2260 -120 0 0 {name=l19 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 2370 -120 2 0 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 0 0 0 {name=ms
 l=1u
-w=720u
-ng=72
+w=400u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -176,7 +168,7 @@ C {devices/lab_pin.sym} 2260 0 0 0 {name=l21 sig_type=std_logic lab=gs}
 C {devices/lab_pin.sym} 2370 0 2 0 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 2300 120 0 0 {name=rs
 w=2u
-l=64u
+l=115u
 model=rsil
 body=vss
 spiceprefix=X
@@ -189,7 +181,7 @@ C {devices/lab_pin.sym} 2300 60 0 0 {name=l25 sig_type=std_logic lab=deg}
 C {devices/lab_pin.sym} 2300 180 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 2900 0 0 0 {name=r4
 w=0.5u
-l=2.8u
+l=106u
 model=rsil
 body=vss
 spiceprefix=X
@@ -197,18 +189,7 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 2900 -60 0 0 {name=l27 sig_type=std_logic lab=src}
-C {devices/lab_pin.sym} 2900 60 0 0 {name=l28 sig_type=std_logic lab=r4m}
-C {sg13g2_pr/rhigh.sym} 3030 0 0 0 {name=r4h
-w=3u
-l=0.61u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 3030 -60 0 0 {name=l31 sig_type=std_logic lab=r4m}
-C {devices/lab_pin.sym} 3030 60 0 0 {name=l32 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 2900 60 0 0 {name=l28 sig_type=std_logic lab=out}
 C {sg13g2_pr/cap_cmim.sym} 3200 0 0 0 {name=coa model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=cob model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=coc model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
@@ -219,51 +200,3 @@ C {sg13g2_pr/cap_cmim.sym} 3800 0 0 0 {name=cog model=cap_cmim w=111.8u l=111.8u
 C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=coh model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3160 -60 0 0 {name=l29 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3160 60 0 0 {name=l30 sig_type=std_logic lab=vss}
-N 4000 -30 4000 -60 {lab=out}
-N 4000 30 4000 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=coi model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 4100 -30 4100 -60 {lab=out}
-N 4100 30 4100 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4100 0 0 0 {name=coj model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 4200 -30 4200 -60 {lab=out}
-N 4200 30 4200 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4200 0 0 0 {name=cok model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 4300 -30 4300 -60 {lab=out}
-N 4300 30 4300 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4300 0 0 0 {name=col model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 4400 -30 4400 -60 {lab=out}
-N 4400 30 4400 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4400 0 0 0 {name=com model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 4500 -30 4500 -60 {lab=out}
-N 4500 30 4500 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4500 0 0 0 {name=con model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 4600 -30 4600 -60 {lab=out}
-N 4600 30 4600 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4600 0 0 0 {name=coo model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 4700 -30 4700 -60 {lab=out}
-N 4700 30 4700 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4700 0 0 0 {name=cop model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 4800 -30 4800 -60 {lab=out}
-N 4800 30 4800 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4800 0 0 0 {name=coq model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 4900 -30 4900 -60 {lab=out}
-N 4900 30 4900 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4900 0 0 0 {name=cor model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 5000 -30 5000 -60 {lab=out}
-N 5000 30 5000 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 5000 0 0 0 {name=cos model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 5100 -30 5100 -60 {lab=out}
-N 5100 30 5100 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 5100 0 0 0 {name=cot model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 5200 -30 5200 -60 {lab=out}
-N 5200 30 5200 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 5200 0 0 0 {name=cou model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 5300 -30 5300 -60 {lab=out}
-N 5300 30 5300 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 5300 0 0 0 {name=cov model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 5400 -30 5400 -60 {lab=out}
-N 5400 30 5400 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 5400 0 0 0 {name=cow model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
-N 5500 -30 5500 -60 {lab=out}
-N 5500 30 5500 60 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 5500 0 0 0 {name=cox model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}

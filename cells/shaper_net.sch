@@ -13,12 +13,8 @@ T {C2, 36.8 pF} 1220 -300 0 0 0.4 0.4 {layer=4}
 T {unit cap} 2020 -25 0 0 0.2 0.2 {}
 T {R2, CR time constant 2.25 us} 2320 -300 0 0 0.4 0.4 {layer=4}
 T {61 kOhm meander, 20 legs} 2520 -25 0 0 0.2 0.2 {}
-T {first RC, 240 ns} 3020 -300 0 0 0.4 0.4 {layer=4}
-T {R3 is 0.22 kOhm of rsil and 1.82 kOhm of rhigh. Their
-temperature drifts nearly cancel, so the peaking time
-holds when the passives run against the temperature.} 3020 -270 0 0 0.25 0.25 {}
-T {0.22 kOhm} 3020 95 0 0 0.2 0.2 {}
-T {1.82 kOhm} 3270 95 0 0 0.2 0.2 {}
+T {first RC, 230 ns} 3020 -300 0 0 0.4 0.4 {layer=4}
+T {1.92 kOhm} 3220 -25 0 0 0.2 0.2 {}
 T {20 pF, six make C3 = 120 pF} 4020 -25 0 0 0.2 0.2 {}
 N 0 -30 0 -60 {lab=csa}
 N 100 -30 100 -60 {lab=csa}
@@ -61,9 +57,7 @@ N 1260 60 1900 60 {lab=ota}
 N 2400 -30 2400 -60 {lab=sum}
 N 2400 30 2400 60 {lab=ota}
 N 3100 -30 3100 -60 {lab=ota}
-N 3100 30 3100 60 {lab=r3m}
-N 3250 -30 3250 -60 {lab=r3m}
-N 3250 30 3250 60 {lab=rc}
+N 3100 30 3100 60 {lab=rc}
 N 3400 -30 3400 -60 {lab=rc}
 N 3500 -30 3500 -60 {lab=rc}
 N 3600 -30 3600 -60 {lab=rc}
@@ -117,7 +111,7 @@ C {devices/lab_pin.sym} 2400 -60 0 0 {name=l5 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 2400 60 0 0 {name=l6 sig_type=std_logic lab=ota}
 C {sg13g2_pr/rsil.sym} 3100 0 0 0 {name=r3
 w=0.5u
-l=14.9u
+l=140u
 model=rsil
 body=vss
 spiceprefix=X
@@ -125,18 +119,7 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 3100 -60 0 0 {name=l7 sig_type=std_logic lab=ota}
-C {devices/lab_pin.sym} 3100 60 0 0 {name=l8 sig_type=std_logic lab=r3m}
-C {sg13g2_pr/rhigh.sym} 3250 0 0 0 {name=r3h
-w=2u
-l=2.46u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 3250 -60 0 0 {name=l11 sig_type=std_logic lab=r3m}
-C {devices/lab_pin.sym} 3250 60 0 0 {name=l12 sig_type=std_logic lab=rc}
+C {devices/lab_pin.sym} 3100 60 0 0 {name=l8 sig_type=std_logic lab=rc}
 C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=c3a model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=c3b model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=c3c model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
