@@ -104,8 +104,18 @@ environment first:
 `make corners` runs every row with the mismatch samples, copies the table to
 runs/ and runs the slice-order comparison under a width gradient.
 `make crossings` runs every row at the crossings of the specification's ranges
-(crossings/crossings.toml), outside CI. `make model` and `make sweep` are not
-built yet and stop with an error.
+(crossings/crossings.toml), outside CI. `make model` fits the channel's model
+at tt, slow_cold and fast_hot from block runs and prints every parameter with
+the run it came from. `make sweep` writes the model's ENC, gain, dominant pole
+and damping at all 64 (k, CF) settings to doc/sweep.md, with transistor spot
+checks at k = 1, 4, 8 and CF = 1, 4, 8 pF beside them. `make datasheet-runs`
+measures the feedback chain's reset capacity and pulse rate, recovery,
+power-up and the settling after a change of `en` or `cf` (doc/datasheet_runs.md).
+`make plots` draws the datasheet's curves. Set `JOBS` for the cores these long
+runs may use.
+
+No logic is needed: `en` and `cf` are static pins that drive the slices and
+the feedback bank directly, so there is no SystemVerilog and no digital flow.
 
 ## Measuring ENC
 
@@ -127,11 +137,12 @@ data), and a damaged file must stop the measurement.
 | Folder | Contents |
 |---|---|
 | cells | leaf cells as xschem schematics and symbols, and the script that writes rfb's |
-| layout | the Magic script that draws the slice array, and its capacitance summary |
+| layout | the Magic script that draws the slice array, its capacitance summary and the finger merge of its extraction |
 | crossings | the crossings configuration and its table script |
+| datasheet | the configuration and table script of the datasheet runs |
 | spice | slice_array, csa, shaper and woodstack as SPICE subcircuits |
 | benches | ngspice testbenches, one for each figure of the specification |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| woodstack | ENC measurement and noise breakdown |
+| woodstack | ENC measurement, noise breakdown and the channel's model |
 | tests | pytest cases, their input decks and the planted faults |
-| doc | design review |
+| doc | datasheet, model sweep, design review and the scripts of their plots and area table |
