@@ -81,3 +81,15 @@ r1 g 0 1k
 .nodeset v(xdut.xcsa.xrfb.g)={(0.428-3.40*(vdd-1.2))*(1-powerup)}
 .nodeset v(xdut.xshaper.ota)={(0.931+1.25*(vdd-1.2))*(1-powerup)} v(xdut.rc)={(0.931+1.25*(vdd-1.2))*(1-powerup)}
 .nodeset v(out)={(0.666+2.32*(vdd-1.2))*(1-powerup)}
+
+* Each slice's MCF gate switch node also starts on vcg, because the reset and
+* rate decks otherwise fail gmin and source stepping at tt. The names are those
+* of the extracted array.
+.nodeset v(xdut.xcsa.xarray.xs0_cg)={(0.479+1.58*(vdd-1.2))*(1-powerup)}
+.nodeset v(xdut.xcsa.xarray.xs1_cg)={(0.479+1.58*(vdd-1.2))*(1-powerup)}
+.nodeset v(xdut.xcsa.xarray.xs2_cg)={(0.479+1.58*(vdd-1.2))*(1-powerup)}
+.nodeset v(xdut.xcsa.xarray.xs3_cg)={(0.479+1.58*(vdd-1.2))*(1-powerup)}
+.nodeset v(xdut.xcsa.xarray.xs4_cg)={(0.479+1.58*(vdd-1.2))*(1-powerup)}
+.nodeset v(xdut.xcsa.xarray.xs5_cg)={(0.479+1.58*(vdd-1.2))*(1-powerup)}
+.nodeset v(xdut.xcsa.xarray.xs6_cg)={(0.479+1.58*(vdd-1.2))*(1-powerup)}
+.nodeset v(xdut.xcsa.xarray.xs7_cg)={(0.479+1.58*(vdd-1.2))*(1-powerup)}

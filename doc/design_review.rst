@@ -5,8 +5,8 @@ Findings R1 to R10 come from a review of the woodstack architecture made before
 any design work, by reading and hand calculation with no simulation (Design
 review of the channel plan, opening section). Case S1 comes from a second
 reading of the architecture and the specification. The table keeps each failing
-case, what was done about it and the run that covers it. Runs marked *not yet run*
-belong to the next step of the work and are listed in ``signoff/pending``.
+case, what was done about it and the run that covers it. Findings marked *open*
+are not mended, and misses that stay are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,8 @@ belong to the next step of the work and are listed in ``signoff/pending``.
      - fails ``function_peak`` at the crossings
      - None in the circuit, because the shaper must use rsil and there is no
        trim. The crossings are to be run and listed with their figures.
-     - Crossing run of ``pulse``, *not yet run*.
+     - Crossing run of ``pulse`` on the final circuit, NOTES.md, Crossings
+       (0.707 to 1.493 us, four crossings outside).
    * - R4
      - With MI's VGS near 0.2 V at fast_hot, a cascoded NMOS load leaves the
        output branch in triode.
@@ -55,7 +56,9 @@ belong to the next step of the work and are listed in ``signoff/pending``.
      - NMOS chain with its source on in, near 0.3 GOhm at k = 8 (284 MOhm at
        tt). Each linearity point is its own transient. Rate limit, recovery and
        power-up settling are to be measured.
-     - ``linearity``. Rate and recovery run *not yet run*.
+     - ``linearity``, and ``rate``, ``recovery`` and ``powerup`` in ``make
+       datasheet-runs``. Power-up settling is set by the buffer sink gate's
+       filter (up to 90 ms at fs, 1.26 V, -20 C), not by the chain.
    * - R6
      - Swings budgeted at nominal CF. With cap_cmim 10% low at slow_cold the
        buffer sink loses current at full scale.
@@ -69,7 +72,8 @@ belong to the next step of the work and are listed in ``signoff/pending``.
      - other
      - ``en`` and ``cf`` are static settings. The settling time after a change
        is to be measured and stated.
-     - Recorded run of an ``en`` change, *not yet run*.
+     - ``change`` in ``make datasheet-runs``: ``cf`` 1 to 8 pF makes 63 to
+       71 mV, and the CSA settles in 0.6 ms.
    * - R8
      - With unfiltered 1:M bias mirrors, the buffer sink and MF carry M times
        their own noise.
@@ -129,7 +133,8 @@ the slice array extracted and the other blocks as schematics.
        150 pF against R3 and R4, MF degeneration in rsil, a wider MF power
        switch and more filter capacitance on the ML and MCI lines.
      - Whole run, extracted array: 180.1, 162.5 and 210.4 e- at tt,
-       slow_cold and fast_hot. The final crossing run is *not yet run*.
+       slow_cold and fast_hot. Crossing run of the final circuit (enc bench,
+       extracted array): 209.3 e- worst, at ff_126_hot_wcs.
    * - L2
      - The 10 uA level-shift sink flows through the one slice that is on at
        k = 1, and MF leaves saturation at full scale.
@@ -138,7 +143,8 @@ the slice array extracted and the other blocks as schematics.
        miss came from the off slices, whose MCF turned on backwards from out
        at full scale. Each slice now switches its own MCF gate.
      - ``linearity_lowcap`` k = 1 0.402% FS and crossing
-       ss_114_cold_rwcs_cbcs 0.413% FS (schematic). Whole run below.
+       ss_114_cold_rwcs_cbcs 0.413% FS (schematic). Whole run, extracted
+       array: ``linearity_lowcap`` 0.415 / 0.419% FS at k = 1 / 8.
    * - L3
      - MF gate leakage moves the shared vbp line 51 mV between k = 1 and 8
        at fast_hot.
@@ -152,18 +158,24 @@ the slice array extracted and the other blocks as schematics.
      - Triode PMOS nulling device biased from a replica of the OTA output
        stage. Finding C2 below shows the replica sink in triode at
        slow_cold.
-     - Whole run: 74.7, 77.8 and 65.5 deg worst at the sign-off corners.
-       The crossing run is *not yet run*.
+     - Crossing run of the final circuit (shaper_loop, extracted array):
+       64.2 deg worst, at fs_114_cold, k = 1, CF = 1 pF.
    * - L5
      - Peaking time 0.67 to 1.45 us over the crossings.
      - fails ``function_peak`` at crossings
-     - None yet. The crossings are listed in ``signoff/pending``.
-     - First-landing crossing run in NOTES.md. Attempts *not yet run*.
+     - Out of reach with rsil and cap_cmim. Three attempts are recorded
+       (NOTES.md, Crossings). The best held 0.754 to 1.288 us but missed
+       ``gain_change`` at fast_hot (2.07%) and was taken back.
+     - Crossing run of the final circuit (pulse): 0.707 to 1.493 us, four
+       crossings outside, listed in ``signoff/pending``.
    * - L6
      - The feedback chain's reset capacity bounds the pulse rate.
      - other
-     - To be stated in the datasheet.
-     - *not yet run*
+     - The chain now returns 84 pA at ff, 1.26 V, -20 C to 210 pA at
+       fast_hot (CF = 1 pF). Rate, recovery and power-up are stated per
+       corner in the datasheet.
+     - ``reset``, ``rate``, ``recovery`` and ``powerup`` in ``make
+       datasheet-runs`` (extracted array, doc/datasheet_runs.md).
    * - L7
      - pip refuses to install into Debian's python3.
      - CI fails on a clean machine
@@ -186,8 +198,9 @@ the slice array extracted and the other blocks as schematics.
      - Changing ``en`` from 8 to 1 makes a false pulse and settles in
        milliseconds.
      - other
-     - To be stated in the datasheet.
-     - *not yet run*
+     - Stated in the datasheet. ``en`` 8 to 1 makes -169 to -221 mV (-218 to
+       -313 fC), the output settles in 0.27 ms and the CSA in 1.75 ms at most.
+     - ``change`` in ``make datasheet-runs`` (extracted array).
 
 Review of the repairs
 ---------------------
@@ -214,13 +227,16 @@ with the extracted per-slice loads as lumped capacitors.
        out (see L2), mended by the MCF gate switch.
      - Rows ``gain_change_full`` (3.2 pC, every corner) and
        ``gain_change_lowcap`` (slow_cold, charge raised by 1.1/0.9) on
-       ``benches/gain_full.sp``. Whole run below.
+       ``benches/gain_full.sp``. Whole run, extracted array: 0.78, 0.83
+       and 0.21% at tt, slow_cold and fast_hot, and 0.81% with cap_cmim 10%
+       low.
    * - C2
      - slow_cold: the OTA replica sink mzs sees 90 mV, in triode, so the
        nulling device does not track gm of m5 there.
      - the tracking claim fails
-     - A lower mr5 plus mzr stack.
-     - Reviewer's operating points. *open*
+     - A lower mr5 plus mzr stack. mzr is now one 10 um finger and mz nine
+       of them, so mzs keeps at least 66 mV at every corner and crossing.
+     - ``ota_levels`` at every corner and crossing (schematic).
    * - M1
      - fast_hot, CF = 8 pF, 0.4 pC: gain change 1.94%.
      - margin

@@ -198,10 +198,10 @@ the bias lines and channel nodes, as a line in the supply through the sign-off
 corners' values, and `make test` fails when a sign-off run log shows a
 transient op.
 
-Magic extracts each finger as its own device, 1104 in all, and a channel run on
-that netlist took about four times as long as one on the schematic's 80
+Magic extracts each finger as its own device, 1120 in all, and a channel run on
+that netlist took about four times as long as one on the schematic's 96
 devices. `make layout` therefore merges the fingers that share all four nets
-and every size into one device with `m` (`layout/merge_fingers.py`, 184
+and every size into one device with `m` (`layout/merge_fingers.py`, 200
 devices), and both configurations sign off on that netlist through their
 `extracted` key. The kit's mismatch term scales with m w l, so the merged
 device draws the same spread as its fingers together. At slow_cold the enc
@@ -339,9 +339,69 @@ ENC and 0.02 points in gain. On the first-landing slices the same run gave
 ## Crossings
 
 `make crossings` runs every row at the 25 crossings of crossings/crossings.toml.
-The table below is of the first landing (schematic, estimated loads), written
-by `crossings/table.py`, worst value over each row's settings. The crossing run
-of the repaired channel is not made yet, and is listed in `signoff/pending`.
+The final circuit was run there for the enc, pulse and shaper_loop benches
+(`signoff sim crossings/crossings.toml enc pulse shaper_loop --corner` with
+the 25 crossings, slice array extracted, other blocks schematic), tabled by
+`crossings/table.py` as the worst value over each row's settings:
+
+| Corner | enc | function_peak | function_gain | shaper_phase_margin |
+|---|---|---|---|---|
+| ss_114_cold | 164.2 | 0.8913 | 0.839 | 74.77 |
+| ss_114_cold_bcs | 168.4 | 0.7126 (missed) | 0.9189 | 74.89 |
+| ss_114_hot | 200.4 | 1.228 | 0.8175 | 77.34 |
+| ss_114_hot_bcs | 205.6 | 0.982 | 0.8948 | 75.75 |
+| ss_126_cold | 164.1 | 0.8855 | 0.8438 | 74.28 |
+| ss_126_cold_bcs | 167.9 | 0.7074 (missed) | 0.9246 | 74.02 |
+| ss_126_hot | 199.9 | 1.223 | 0.8235 | 75.87 |
+| ss_126_hot_bcs | 204.7 | 0.9755 | 0.9018 | 74.05 |
+| ff_114_cold | 164.3 | 0.884 | 0.8442 | 74.16 |
+| ff_114_cold_wcs | 163.3 | 1.082 | 0.7763 | 75.62 |
+| ff_114_hot | 208.4 | 1.217 | 0.8216 | 68.99 |
+| ff_114_hot_wcs | 209 | 1.493 (missed) | 0.7564 | 70.61 |
+| ff_126_cold | 164.6 | 0.8794 | 0.8485 | 72.89 |
+| ff_126_cold_wcs | 164 | 1.079 | 0.7801 | 74.42 |
+| ff_126_hot | 208.4 | 1.213 | 0.8261 | 68.76 |
+| ff_126_hot_wcs | 209.3 | 1.489 (missed) | 0.7605 | 70.41 |
+| fs_114_cold | 164.4 | 0.8941 | 0.8405 | 64.15 |
+| fs_114_hot | 202.2 | 1.225 | 0.82 | 71.96 |
+| fs_126_cold | 164.4 | 0.8868 | 0.8453 | 69.01 |
+| fs_126_hot | 202 | 1.217 | 0.8247 | 73.4 |
+| sf_114_cold | 164.3 | 0.8879 | 0.8399 | 76.25 |
+| sf_114_hot | 200.4 | 1.224 | 0.8193 | 72.18 |
+| sf_126_cold | 164.4 | 0.8828 | 0.8444 | 75.02 |
+| sf_126_hot | 200.5 | 1.219 | 0.8234 | 71.08 |
+| ss_114_cold_rwcs_cbcs | 159.2 | 0.9091 | 0.9257 | 71.37 |
+
+ENC stays at or below 209.3 e- on the extracted array at every crossing, so
+within the 225 e- aimed for on the schematic, and the shaper keeps at least
+64.2 deg. The peaking time leaves 0.75 to 1.3 us at four crossings whose
+resistors and capacitors run against the temperature, 0.707 and 0.713 us with
+slow transistors, cold and bcs passives, and 1.489 and 1.493 us with fast
+transistors, hot and wcs passives. Three attempts to hold them were recorded
+on the schematic (`pulse` at all 28 corners, k = 8, CF = 1 pF):
+
+| Attempt | Change | Peaking time (us) | Corners outside |
+|---|---|---|---|
+| none | first landing | 0.705 to 1.491 | 4 |
+| 1 | R3 and R4 as about 10% rsil and 90% rhigh in series, scaled 0.96 | 0.750 to 1.308 | 3 (slow_cold 1.308) |
+| 2 | 60u/0.5u PMOS in parallel with R4, gate on the buffer's bias line | 0.705 to 1.311 | 4 |
+| 3 | R3 0.22 kOhm rsil with 1.82 kOhm rhigh, R4 56 Ohm rsil with 0.34 kOhm rhigh, Cout 450 pF, buffer sink 400 uA | 0.754 to 1.288 | 0 |
+
+rhigh drifts against rsil (-2300 against +3100 ppm/K), but its process spread
+of 25% against rsil's 14% eats the gain, so attempt 1 pushes slow_cold out.
+The PMOS of attempt 2 stays off at ss and cold. Attempt 3 sets the last pole
+partly by the follower's 1/gm, which has no passive corner, and holds every
+crossing, but the shorter peaking at fast_hot (0.776 us) makes the shaped peak
+more sensitive to the slow CSA rise at k = 1, and `gain_change` missed at
+fast_hot with 2.07% on the extracted array. It also added 0.2 mm2 of cap_cmim
+and 0.23 mW. Attempt 3 was taken back, and the crossings stay in
+`signoff/pending` as out of reach with these figures.
+
+The gain, linearity, loop and power rows were not rerun at the crossings on the
+final circuit. Their last crossing run is of the first landing (schematic,
+estimated loads), below. The MCF gate switch has since mended the k = 1
+linearity misses there (0.413% FS at ss_114_cold_rwcs_cbcs, schematic), and
+the OTA replica and larger shaper capacitors mended the shaper margin misses.
 
 | Corner | enc | enc_ratio | csa_phase_margin | gain_change | linearity | power | function_peak_typ | function_peak | function_gain_typ | function_gain | shaper_phase_margin | enc_typ | linearity_lowcap |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -416,6 +476,73 @@ Each attempt is a full run of the `enc` bench at the three corners:
 At fast_hot the largest terms are now MI 118.5 e-, MF 95.4, R2 89.4, the chain
 73.0 and R4 67.2. The margin of under 4% is all that the extracted array may use.
 
+## Model
+
+`woodstack/model.py` follows the equations of Slice-Based Analog Design,
+Sections IV-B, V and VI. The charge gain is q / (CF + C_io + k C_FP) times the
+static attenuation A CF / (C_D + k C_gg + (1 + A) CF) times the shaped peak of
+a CSA step. The CSA has the dominant pole k Gm CF / (C_L CF + (C_L + CF)(C_D +
+k C_gg)) with C_L = k C_Lcsa + C_Lbuf, and the folding node's pole g_mCF / C_x
+sets the damping, zeta^2 = (g_mCF / C_x) / (4 |p|). The noise is the series
+noise of one slice, white and 1/f and divided by k, on the whole input
+capacitance, the shared bias lines' noise, which does not fall with k, the
+feedback chain's current noise, and the noise past the CSA. Each term is
+weighed by the measured shaper's transfer and the CSA's two poles, which
+takes the place of the ideal filter's noise indices in eq. (12). The
+chain's noise scales as its current to a power fitted from runs at k = 8 and
+k = 1 (0.99 at tt, so close to shot noise). The mismatch of the noise follows
+eq. (61) with the random term from 20 fixed-seed samples of one slice and no
+gradient term, because the kit has none.
+
+`benches/model.py` runs six block decks in `benches/model/` at the corner
+through the sign-off's header and netlist: one slice on the bias block with a
+1 GOhm, 1 F bench servo (operating point, open-loop gain, input-referred noise
+split into the slice's own devices and the bias block's), its DC transfer over
+the swing, its input and in-to-out capacitance on and off, the chain's current
+at all 64 settings and its noise, the bank's capacitance at every code, and
+the shaper with the buffer driven from an ideal source (load, transfer, output
+noise, step response). The in and out wiring comes from the extracted array's
+netlist. It then runs the enc deck of the whole channel at k = 8, CF = 1 pF and
+prints the difference as `model.enc_error_pct`.
+
+Where the model and the transistors agree and where they do not:
+
+- A slice that is off still loads in with 0.55 pF, more than the 0.51 pF of a
+  slice that is on, and the in trunk adds 0.33 pF at every k. The first cut of
+  the model scaled the wiring with k and left the off slices out. It gave
+  315 e- at k = 1, CF = 1 pF against 409 e- on the transistors (-23%), and
+  8.5% low at k = 8. With both terms in, the four spot checks at tt agreed
+  within 3.2%.
+- The op-point C_gg of MI (0.27 pF) is half the capacitance that in sees
+  through a slice (0.51 pF at 1 MHz), because of MI's drain-side charge. The
+  model takes the measured one.
+- The damping comes out at 2.6 to 16 over the 64 settings, an overdamped CSA, while the loop bench
+  gives 63 to 79 deg of phase margin at CF = 8 pF. The single fold-node pole
+  leaves out the other poles that set the margin, so the model's damping is an
+  upper bound.
+- The model's ENC spread at k = 8 (about 0.25%) counts the slices' own noise
+  alone, and the 30-sample transistor row (enc_spread) also holds the chain's
+  current and the shaper's devices, which is why it reads about three times
+  higher.
+- The charge gain from the slice's open-loop transfer moves by 0.13% at
+  3.2 pC, CF = 8 pF (it rises slightly, as the open-loop gain grows with the
+  output level). The shaped-peak nonlinearity of the
+  `linearity` rows (up to 0.45% FS) comes mostly from the shaper and buffer,
+  which the model does not cover.
+
+From `make model` (`signoff sim signoff/woodstack.toml model` at each corner,
+extracted array) on the final circuit:
+
+| Corner | Transistor ENC (e-) | Model ENC (e-) | Error (%) | Transistor gain (mV/fC) | Model gain (mV/fC) | Pole (MHz) | Damping |
+|---|---|---|---|---|---|---|---|
+| tt | 180.0 | 176.2 | 2.08 | 0.834 | 0.845 | 4.03 | 5.79 |
+| slow_cold | 162.5 | 159.3 | 1.96 | 0.771 | 0.781 | 4.38 | 5.65 |
+| fast_hot | 210.4 | 202.6 | 3.72 | 0.904 | 0.915 | 3.63 | 5.96 |
+
+The CI run gave 2.08% at tt (model_enc row). The model's terms at tt are 65 e-
+from the chain, 89 and 95 e- from the slices' white and 1/f series noise, 26 e-
+from the shared bias lines and 96 e- past the CSA.
+
 ## Planted faults
 
 Each fault is a patch that `signoff run` applies to a copy of the project, with
@@ -425,7 +552,8 @@ sign-off run.
 | Patch | Slip | Row | Result |
 |---|---|---|---|
 | `mf_mirror_width` | the MF replica mirror in bias typed 90 um wide instead of 9 um | power | caught after the repairs, 2.67 mW at tt (schematic) |
-| `layout_out_via` | each slice's out line drawn without its via onto the out trunk | lvs of slice_array | caught, port out lacks its drains |
+| `layout_out_via` | each slice's out line drawn without its via onto the out trunk | `make layout` in the slice_array configuration, whose extraction runs the LVS match | caught, port out lacks its drains |
+| `fbank_unit_cap` | the fixed 1 pF feedback capacitor c0 drawn 51.5 um long instead of 25.75 um | function_gain_typ | caught, gain_norm 0.431 at tt (0.838 clean); the model reads CF from the bank at every code, so its gain at CF = 1 pF halves as well |
 | `rfb_replica_swapped` | W and L of rfb's replica diode xmb swapped | enc | caught, 342.5 e- at fast_hot (269.1 to 342.5 over the corners) |
 
 The MF mirror fault was caught at 3.02 mW before the chain current was set per
@@ -504,12 +632,32 @@ Each entry gives the failure, its cause and the fix.
 19. The first MCF gate pass device, 1 um wide, cost 7 degrees of loop margin at
     slow_cold, and a short pull-up leaked 2.6 nA into vcg at fast_hot. Fixed
     with 4 um and a 1 um long pull-up.
+20. The OTA's replica sink mzs ran in triode at slow_cold (VDS 90 mV), so the
+    nulling device stopped following gm of m5 there, because mzr ran in strong
+    inversion. Fixed with mzr as one 10 um finger and mz as nine of them, which
+    keeps mzs at least 66 mV in saturation at every corner and crossing
+    (`ota_levels`). The OTA input pair m1 keeps only 10 to 12 mV at fs_114_hot
+    and ss_114_hot_bcs, not mended.
+21. The peaking time misses at four crossings, from rsil's drift on top of the
+    passive corners. Not fixed after three attempts (Crossings).
+22. The first cut of the model scaled the in and out wiring with k and left out
+    the gates of the slices that are off, and read 23% low at k = 1. Fixed by
+    measuring the slice's input capacitance on and off and taking the trunk's
+    wiring at every k.
+23. ngspice numbers the noise plots after every earlier frequency analysis of
+    a deck, so a block deck that ran ac before noise wrote no `noise1`. Each
+    model block deck now runs its noise analysis first.
+24. The datasheet's reset and rate decks failed their operating point at tt
+    once the MCF gate switch added a node to each slice. A `.nodeset` on each
+    slice's gate node mended the reset deck. The rate deck still fails at tt,
+    and its figures there are missing.
+25. After power-up the output needs up to 90 ms at fs, 1.26 V, -20 C, because
+    the buffer sink gate is filtered through pseudo-resistors that are slow
+    when cold. Not mended, stated in the datasheet.
 
 ## Not run yet
 
-The crossing run of the repaired channel, the attempts at the peaking time at the
-crossings whose passives run against the temperature, the pulse rate limit,
-full-scale and overload recovery, power-up settling and the settling after an
-`en` or `cf` change are not run yet. They are listed in `signoff/pending`. The
-findings C1, C2 and M1 to M3 of the review of the repairs are open
-(doc/design_review.rst).
+The gain, linearity, loop and power rows at the crossings were not rerun on the
+final circuit, the rate deck has no figure at tt, and MI and MF are not
+interdigitated. All are listed in `signoff/pending`. Findings M1 and M3 of the
+review of the repairs stay open (doc/design_review.rst).

@@ -40,28 +40,32 @@ The output pulse is negative-going from a baseline near 0.66 V. Full scale is
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/woodstack.toml`
-with the slice array extracted from its drawn layout and every other block as a
-schematic (its table is build/signoff/woodstack/spec/table.md), as `.ci/run` made
-it in a clean clone, where the whole run took 37 minutes on 8 cores. The corners are
-tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, resistors and capacitors wcs)
-and fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs).
+with the slice array simulated from the extraction of its drawn layout and every
+other block as a schematic, as `.ci/run` made it in a clean clone of commit
+8f68692 (both configurations SIGNOFF PASS, 27 minutes on 8 cores). The corners
+are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, resistors and capacitors
+wcs) and fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs). The
+datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with the recorded
+runs outside CI.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| ENC, k = 8, CF = 1 pF (e- rms) | at most 250 | 180.1 | 162.5 | 210.4 | met, extracted array |
+| ENC, k = 8, CF = 1 pF (e- rms) | at most 250 | 180.0 | 162.5 | 210.4 | met, extracted array |
 | ENC at k = 1 over k = 8 | at least 1.6 | 2.27 | | | met |
-| CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 73.0 | 63.8 | 79.0 | met (worst k = 8), extracted array |
-| Charge gain change, k = 1 against 8, CF = 8 pF (%) | at most 2 | 1.01 | 0.80 | 1.63 | met, extracted array |
-| Gain change under mismatch, 30 samples (%) | at most 2 | 1.079 worst | | | met |
-| Shaped peak nonlinearity, CF = 8 pF, k = 1 and 8 (% FS) | at most 1 | 0.181 | 0.315 | 0.443 | met |
-| Same with cap_cmim 10% low, k = 8 / k = 1 (% FS) | at most 1 | | 0.388 / 2.49 | | missed at k = 1, pending |
+| CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 72.0 | 62.4 | 78.3 | met (worst k = 8), extracted array |
+| Charge gain change, k = 1 against 8, 1 pC, CF = 8 pF (%) | at most 2 | 0.95 | 0.77 | 1.59 | met, extracted array |
+| Same at 3.2 pC (%) | at most 2 | 0.78 | 0.83 | 0.21 | met |
+| Same at 3.91 pC with cap_cmim 10% low (%) | at most 2 | | 0.81 | | met |
+| Gain change under mismatch, 30 samples (%) | at most 2 | 1.065 worst | | | met |
+| Shaped peak nonlinearity, CF = 8 pF, k = 1 / 8 (% FS) | at most 1 | 0.149 / 0.175 | 0.156 / 0.126 | 0.230 / 0.440 | met |
+| Same with cap_cmim 10% low, k = 1 / 8 (% FS) | at most 1 | | 0.415 / 0.419 | | met |
 | Power, k = 8 (mW) | at most 2.6 | 2.06 | | | met |
 | Peaking time (us) | 0.9 to 1.1 tt, 0.75 to 1.3 | 1.035 | 1.093 | 0.967 | met |
-| Output peak over Q/CF | 0.6 to 1.6 tt, 0.45 to 2.0 | 0.833 | 0.771 | 0.904 | met |
-| Shaper OTA phase margin, k and CF at 1 and 8 (deg) | at least 55 | 74.7 | 77.8 | 65.5 | met (worst k = 1, CF = 1 pF) |
-| ENC at tt, stretch (e- rms) | at most 150 | 180.1 | | | missed |
-| ENC mismatch spread, 30 samples, stretch | at most 0.05 | 0.0072 | | | met |
-| Model ENC against transistors (%) | at most 15 | | | | model not built, pending |
+| Output peak over Q/CF | 0.6 to 1.6 tt, 0.45 to 2.0 | 0.834 | 0.771 | 0.904 | met |
+| Shaper OTA phase margin, k and CF at 1 and 8 (deg) | at least 55 | 75.9 | 75.0 | 67.2 | met (worst k = 1, CF = 1 pF) |
+| Model ENC against transistors, k = 8, CF = 1 pF (%) | at most 15 | 2.08 | | | met (model 176.2 e-) |
+| ENC at tt, stretch (e- rms) | at most 150 | 180.0 | | | missed |
+| ENC mismatch spread, 30 samples, stretch | at most 0.05 | 0.0094 | | | met |
 
 The drawn slice array is 328.0 by 81.98 um, with zero DRC errors and an LVS
 match in `signoff run signoff/slice_array.toml`, which also judges the gain
@@ -72,12 +76,12 @@ and the project writes no check that the sign-off makes.
 
 The slices share four gate lines filtered once in the bias block instead of
 each slice having its own bias mirror. A per-slice-mirror variant
-(`benches/mirror_variant.sp`, run at tt on the first-landing circuit) draws
-0.82 mW more at the same noise, which is what the shared lines buy.
+(`benches/mirror_variant.sp`, run at tt on the final circuit) draws 0.71 mW
+more and gives 11 e- more ENC, which is what the shared lines buy.
 
 ![Output pulse](doc/pulse.png) ![Output noise](doc/noise.png)
 
-The two plots come from the typical run of `make schem` on the first landing, drawn by
+The two plots come from the typical enc run (`make schem`), drawn by
 `doc/plots.py` (`make plots`, which needs matplotlib).
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI
