@@ -206,7 +206,8 @@ devices), and both configurations sign off on that netlist through their
 `extracted` key. The kit's mismatch term scales with m w l, so the merged
 device draws the same spread as its fingers together. At slow_cold the enc
 bench gave 162.478 e- on Magic's netlist and 162.471 e- on the merged one, in
-101 s against 24 s (one ngspice run each, outside CI). The planted layout fault
+101 s against 24 s (one ngspice run each, outside CI, before the MCF gate
+switch). The planted layout fault
 is now refused by `make layout` itself, because `signoff extract` runs the LVS
 match before it writes the netlist.
 
