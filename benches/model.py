@@ -63,9 +63,9 @@ def channel_enc():
     """Transistor ENC of the whole channel at k = 8, CF = 1 pF, as the enc bench runs it."""
     fixture = []
     for line in (ROOT / "benches" / "channel.inc").read_text().splitlines():
-        if re.match(r"\.include spice/slice_array", line):
+        # the levels are in the netlist already
+        if re.match(r"\.include spice/", line):
             continue
-        line = re.sub(r"^\.include (spice/\S+)", lambda found: f".include {ROOT / found.group(1)}", line)
         line = line.replace(".include fixture.inc", f".include {ROOT / 'benches' / 'fixture.inc'}")
         fixture.append(line)
     deck = (ROOT / "benches" / "enc.sp").read_text().splitlines()
