@@ -1,10 +1,7 @@
 """Model fit from block runs"""
 
 import json
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from woodstack import model  # noqa: E402
+from woodstack.bench import Bench  # noqa: E402
 from woodstack.rawfile import RawFileError, read_raw  # noqa: E402
 
 BLOCKS = ROOT / "benches" / "model"
@@ -30,16 +28,7 @@ def fail(message):
 
 def simulate(name, body, header=None):
     """Run one deck in the run folder and return its printed figures."""
-    path = WORK / f"{name}.sp"
-    path.write_text("\n".join([f"* model run {name}", header or HEADER, NETLIST, body, ""]))
-    print(f"model: running {name}", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, env=dict(os.environ, PDK="ihp-sg13g2"),
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (WORK / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error|failed|Transient op started", log, re.M | re.I):
-        fail(f"{name} did not simulate, see {WORK / name}.log")
-    return {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)}
+    return BENCH.run(name, "\n".join([f"* model run {name}", header or HEADER, NETLIST, body, ""]))
 
 
 def block(name, params=None, header=None):
@@ -134,15 +123,9 @@ def wiring(netlist):
 
 
 def main():
-    global HEADER, NETLIST, WORK
-    try:
-        HEADER = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        NETLIST = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        WORK = Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        fail(f"{missing} is not set; run through signoff")
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", WORK)
+    global BENCH, HEADER, NETLIST, WORK
+    BENCH = Bench("model")
+    HEADER, NETLIST, WORK, corner = BENCH.header, BENCH.netlist, BENCH.work, BENCH.corner
     for level in LEVELS:
         NETLIST += (ROOT / "spice" / f"{level}.spice").read_text()
     parameters = {}

@@ -135,6 +135,19 @@ proc gate {key x y count yt {parts 1}} {
     }
 }
 
+# wire a single finger drawn without the generator's source and drain vias:
+# Metal2 over its gate bar, and a stack to Metal4 on each side at left and right
+proc finger {x0 y bar cover left right} {
+    rect m2 [expr {$x0 - $cover}] [expr {$y + $bar - 0.1}] [expr {$x0 + $cover}] [expr {$y + $bar + 0.1}]
+    foreach x [list $left $right] side {-1 1} {
+        pad via1 $x $y 0.2 0.2
+        rect m2 [expr {$x - $side * 0.15}] [expr {$y - 0.1}] [expr {$x + $side * 0.7}] [expr {$y + 0.1}]
+        pad via2 $x $y 0.2 0.2
+        pad m3 $x $y 0.2 0.8
+        pad via3 $x $y 0.2 0.2
+    }
+}
+
 # device cells
 set c_mi   [device nmos mi]
 set c_mci  [device nmos mci]
@@ -287,14 +300,7 @@ tap $x_small [expr {$y_f + 0.9}]
 # The generator's own source and drain vias sit 0.14 um from the gate bar at
 # these widths (M2.b), so the inverter is drawn without them and wired here.
 foreach y [list $y_a $y_f] bar {0.72 0.47} {
-    rect m2 [expr {$x_inv - 0.6}] [expr {$y + $bar - 0.1}] [expr {$x_inv + 0.6}] [expr {$y + $bar + 0.1}]
-    foreach x [list $x_s $x_d] side {-1 1} {
-        pad via1 $x $y 0.2 0.2
-        rect m2 [expr {$x - $side * 0.15}] [expr {$y - 0.1}] [expr {$x + $side * 0.7}] [expr {$y + 0.1}]
-        pad via2 $x $y 0.2 0.2
-        pad m3 $x $y 0.2 0.8
-        pad via3 $x $y 0.2 0.2
-    }
+    finger $x_inv $y $bar 0.6 $x_s $x_d
 }
 vline $x_s $y_a $y_vdd 0.2
 tap $x_s $y_vdd
@@ -364,17 +370,8 @@ tap $x_vss [expr {$y_h + 0.9}]
 set bar_c [expr {[lindex $size(mcu) 0] / 2.0 + 0.22}]
 set bar_g [expr {[lindex $size(mcg) 0] / 2.0 + 0.22}]
 set cover_c [expr {max(0.6, [lindex $size(mcu) 1] / 2.0 + 0.1)}]
-foreach x0 [list $x_pu $x_sw] y [list $y_c $y_g] bar [list $bar_c $bar_g] cover [list $cover_c 0.6] \
-        left [list $x_cg $x_vcg] right [list $x_pus $x_cg] {
-    rect m2 [expr {$x0 - $cover}] [expr {$y + $bar - 0.1}] [expr {$x0 + $cover}] [expr {$y + $bar + 0.1}]
-    foreach x [list $left $right] side {-1 1} {
-        pad via1 $x $y 0.2 0.2
-        rect m2 [expr {$x - $side * 0.15}] [expr {$y - 0.1}] [expr {$x + $side * 0.7}] [expr {$y + 0.1}]
-        pad via2 $x $y 0.2 0.2
-        pad m3 $x $y 0.2 0.8
-        pad via3 $x $y 0.2 0.2
-    }
-}
+finger $x_pu $y_c $bar_c $cover_c $x_cg $x_pus
+finger $x_sw $y_g $bar_g 0.6 $x_vcg $x_cg
 vline $x_pus $y_c $y_vdd 0.2
 tap $x_pus $y_vdd
 vline $x_vcg $y_vcg $y_g 0.2
