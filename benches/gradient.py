@@ -1,13 +1,14 @@
 """Slice order against a linear gradient"""
 
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from woodstack.bench import Bench  # noqa: E402
+
 ELECTRON = 1.602176634e-19
 
 # Physical position of each slice in slice pitches from the array centre
@@ -17,6 +18,15 @@ ORDERS = {"centre": CENTRE_OUT, "plain": PLAIN}
 
 # Width change per slice pitch, every device of the slice
 GRADIENT = 0.005
+PITCH_UM = 41.0
+
+# Row centre of each device in the drawn slice, um above the slice centre
+# (layout/slice_array.tcl). The vertical case puts the same gradient along the
+# slice's height into every slice, to show what MI at the bottom and MF at the
+# top of one slice see.
+ROW_UM = {"msp": 35.92, "invp": 35.92, "mf": 27.98, "mcf": 20.04, "mcu": 20.04,
+          "ml": 3.73, "msn": -12.36, "invn": -12.36, "rs": -12.36,
+          "mci": -24.68, "mcg": -24.68, "mi": -34.12}
 
 SETTINGS = [1, 2, 4, 8]
 LEAVES = ["bias", "fbank", "rfb", "ota", "shaper_net", "buffer"]
@@ -28,24 +38,40 @@ def fail(message):
     sys.exit(1)
 
 
-def scaled_slice(netlist, name, scale):
-    """Return the slice subcircuit renamed, with every device width times scale."""
+def scaled_slice(netlist, name, scale_of):
+    """Return the slice subcircuit renamed, each device width times scale_of(device)."""
     match = re.search(r"^\.subckt slice .*?^\.ends", netlist, re.M | re.S | re.I)
     if not match:
         fail("no .subckt slice in the cell netlist")
-    text = match.group(0).replace(".subckt slice ", f".subckt {name} ", 1)
+    lines = match.group(0).replace(".subckt slice ", f".subckt {name} ", 1).splitlines()
+    count = 0
+    for index, line in enumerate(lines):
+        device = re.match(r"^x(\w+)\s", line, re.I)
+        if not device:
+            continue
+        scale = scale_of(device.group(1).lower())
 
-    def widen(found):
-        return f"w={float(found.group(1)) * scale:.6g}u"
+        def widen(found):
+            return f"w={float(found.group(1)) * scale:.6g}u"
 
-    text, count = re.subn(r"\bw=([0-9.]+)u", widen, text)
+        lines[index], found = re.subn(r"\bw=([0-9.]+)u", widen, line)
+        count += found
     if count == 0:
         fail("no device width in the slice")
-    return text
+    return "\n".join(lines)
+
+
+def row_scale(device):
+    """Return the width scale of a device under the vertical gradient."""
+    if device not in ROW_UM:
+        fail(f"no row for slice device {device}")
+    return 1 + GRADIENT * ROW_UM[device] / PITCH_UM
 
 
 def array_text(positions, gradient):
-    """Return the slice array with each slice drawn from its own scaled copy."""
+    """Return the slice array with each slice drawn from its own scaled copy.
+
+    positions None puts the vertical gradient into every slice."""
     source = (ROOT / "spice/slice_array.spice").read_text()
     lines = []
     for line in source.splitlines():
@@ -55,7 +81,14 @@ def array_text(positions, gradient):
         lines.append(line)
     if sum(1 for line in lines if re.match(r"^xs\d.*slice_p\d$", line)) != 8:
         fail("spice/slice_array.spice does not hold eight slice instances")
-    copies = [scaled_slice(NETLIST, f"slice_p{index}", 1 + gradient * positions[index]) for index in range(8)]
+    copies = []
+    for index in range(8):
+        if positions is None:
+            scale_of = row_scale
+        else:
+            scale = 1 + gradient * positions[index]
+            scale_of = lambda device, scale=scale: scale
+        copies.append(scaled_slice(NETLIST, f"slice_p{index}", scale_of))
     return "\n".join(copies + lines)
 
 
@@ -79,36 +112,23 @@ def deck(positions, gradient, k, cf, charge, noise):
 
 def simulate(name, text):
     """Run one deck in the run folder and return its printed figures."""
-    path = WORK / f"{name}.sp"
-    path.write_text(text)
-    print(f"gradient: running {name}", file=sys.stderr)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, env=environment,
-                            capture_output=True, text=True, timeout=None)
-    (WORK / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|failed", result.stdout, re.M):
-        fail(f"{name} did not simulate, see {name}.log")
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M))
+    figures = BENCH.run(name, text)
     for needed in ["peak"] + (["total"] if "enc" in name else []):
         if needed not in figures:
             fail(f"{name} printed no {needed}")
-    return {key: float(value) for key, value in figures.items()}
+    return figures
 
 
 def main():
-    global HEADER, NETLIST, WORK
-    try:
-        HEADER = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        NETLIST = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        WORK = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        fail(f"{missing} is not set; run through signoff")
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", WORK)
+    global BENCH, HEADER, NETLIST
+    BENCH = Bench("gradient")
+    HEADER, NETLIST = BENCH.header, BENCH.netlist
 
     cases = [("none", PLAIN, 0.0)] + [(order, positions, GRADIENT) for order, positions in ORDERS.items()]
+    cases.append(("vertical", None, GRADIENT))
     print(f"gradient_pct_per_slice = {100 * GRADIENT:g}")
     for order, positions, gradient in cases:
-        settings = [1, 8] if order == "none" else SETTINGS
+        settings = [1, 8] if order in ("none", "vertical") else SETTINGS
         peaks = {}
         for k in settings:
             # ENC at CF = 1 pF, 0.1 pC
