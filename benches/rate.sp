@@ -55,7 +55,7 @@ while case lt 2
   reset
 
   * sweep the leakage to the reset capacity, where the CSA level is up 0.1 V,
-  * on a 100 pA step and then on 200 points around the knee
+  * on a 100 pA step and then on a finer step up to just past the knee
   dc ileak -100p 50n 100p
   meas dc base find v(xdut.csa) at=0
   let const.level0 = base
@@ -69,7 +69,11 @@ while case lt 2
   end
   let final = capacity + 300p
   let spacing = (final - first)/200
-  dc ileak $&first $&final $&spacing
+
+  * Start the fine sweep at zero leakage on that step. Each point then starts
+  * from the one before, because an operating point of its own near the knee
+  * fails gmin and source stepping at tt with CF = 8 pF.
+  dc ileak 0 $&final $&spacing
   let knee = level0 + 0.1
   meas dc leak when v(xdut.csa)=$&knee rise=1
   let const.capacity = leak

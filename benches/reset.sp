@@ -44,7 +44,10 @@ while case lt 2
   let spacing = (final - first)/200
 
   * then on 200 points around it, with the chain current there
-  dc ileak $&first $&final $&spacing
+  * The fine sweep starts at zero leakage on that step. Each point then starts
+  * from the one before, because an operating point of its own near the knee
+  * fails gmin and source stepping at tt with CF = 8 pF.
+  dc ileak 0 $&final $&spacing
   let knee = level0 + 0.1
   meas dc leak when v(xdut.csa)=$&knee rise=1
   meas dc chain_at find @n.xdut.xcsa.xrfb.xr1.nsg13_lv_nmos[ids] at=$&leak
