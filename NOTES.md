@@ -173,11 +173,20 @@ and the array is 328.0 by 81.98 um. Slices abut left to right in the order
 6 4 2 0 1 3 5 7. The in, out, vbp, vcg, vcn, vbn, vdd and vss trunks are
 horizontal Metal3 and run straight through every slice. Each en is a Metal4
 pin on the top edge. MI sits at the bottom, with the in trunk below it between
-grounded trunks, so no fold, out or en line crosses in. MI and MF are each one
-multi-finger device centred on the slice axis, so every slice has the same
-centroid across the array, but they are not interdigitated with each other
-inside the slice, which would bring fold and out across the in trunk. The
+grounded trunks, so no fold, out or en line crosses in. The
 108 um rsil degeneration is drawn as eight straight 13.5 um segments in series.
+
+MI and MF are each one row of equal fingers centred on the slice axis, so a
+gradient along the row cancels across each device's own fingers, and every
+slice puts its devices on the same centroids. They are not interdigitated with
+each other. MI is an NMOS in the substrate and MF a PMOS in the n-well, so they
+cannot share a row, and a common centroid across the slice height would need a
+second n-well below MI and bring fold and out across the in trunk. A gradient
+along the slice height is the same in every slice, so it moves the operating
+point of all slices alike and leaves the matching between slices, which sets
+the gain change and the ENC spread, as it was. The gradient bench shows this
+(Slice order under a gradient, below): the same gradient along the height
+moves the k = 1 ENC by 0.13 e- and its gain change by 0.002 points.
 
 From `signoff extract signoff/slice_array.toml` and `python3 layout/caps.py`:
 
@@ -321,21 +330,25 @@ against 200.8 e-, 1.841 mW and 0.93%.
 
 `benches/gradient.py` (`make corners`) widens every device of a slice by 0.5%
 per slice pitch from the array centre, then compares centre-out placement with
-plain order 0 to 7. At tt on the final slices (`signoff sim
-signoff/woodstack.toml gradient --corner tt`, schematic array), ENC in e- at
-CF = 1 pF and the shaped peak at 1 pC, CF = 8 pF, against k = 8:
+plain order 0 to 7. A fourth case puts the same strength of gradient along the
+slice height into every slice, with each device widened by its row's distance
+from the slice centre (MI at the bottom 0.42% narrower, MF at the top 0.34%
+wider). At tt on the final slices (`signoff sim signoff/woodstack.toml gradient
+--corner tt`, schematic array), ENC in e- at CF = 1 pF and the shaped peak at
+1 pC, CF = 8 pF, against k = 8:
 
 | k | ENC centre-out | ENC plain | gain change centre-out (%) | gain change plain (%) |
 |---|---|---|---|---|
-| 1 | 401.0 | 403.3 | -0.856 | -0.872 |
-| 2 | 309.3 | 310.7 | -0.287 | -0.287 |
-| 4 | 241.7 | 242.3 | -0.089 | -0.088 |
-| 8 | 175.6 | 175.6 | 0 | 0 |
+| 1 | 401.01 | 403.33 | -0.846 | -0.862 |
+| 2 | 309.25 | 310.71 | -0.284 | -0.285 |
+| 4 | 241.68 | 242.27 | -0.087 | -0.087 |
+| 8 | 175.56 | 175.56 | 0 | 0 |
 
-With no gradient, k = 1 gives 400.6 e- and -0.854%. Centre-out placement keeps
-k = 1 within 0.1% of the gradient-free figures, plain order moves it by 0.7% in
-ENC and 0.02 points in gain. On the first-landing slices the same run gave
-424.5 against 427.1 e- at k = 1.
+With no gradient, k = 1 gives 400.62 e- and -0.845%, and with the gradient
+along the slice height 400.49 e- and -0.843% (k = 8 175.41 e-). Centre-out
+placement keeps k = 1 within 0.1% of the gradient-free figures, and plain order
+moves it by 0.7% in ENC and 0.017 points in gain. On the first-landing slices
+the same run gave 424.5 against 427.1 e- at k = 1.
 
 ## Crossings
 
@@ -650,11 +663,19 @@ Each entry gives the failure, its cause and the fix.
     model block deck now runs its noise analysis first.
 24. The datasheet's reset and rate decks failed their operating point at tt
     once the MCF gate switch added a node to each slice. A `.nodeset` on each
-    slice's gate node mended the reset deck. The rate deck still fails at tt,
-    and its figures there are missing.
+    slice's gate node mended the reset deck at CF = 1 pF. The rate deck still
+    failed at tt with CF = 8 pF, where the fine leakage sweep began near the
+    knee with an operating point of its own. Both decks now begin the fine
+    sweep at zero leakage, where the nodesets hold, on the same step, and the
+    whole `make datasheet-runs` gave its figures at every corner (reset
+    capacities unchanged at the corners that had them).
 25. After power-up the output needs up to 90 ms at fs, 1.26 V, -20 C, because
     the buffer sink gate is filtered through pseudo-resistors that are slow
     when cold. Not mended, stated in the datasheet.
+26. CI on commit f8b21b3 stopped at the package install, because
+    scipy 1.18.1 needs Python 3.12 and the CI machine's python3 is 3.11. The
+    local runs had used Debian's python3 3.13. scipy is now pinned to 1.17.1,
+    which installs on both.
 
 ## Not run yet
 

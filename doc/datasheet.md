@@ -67,8 +67,8 @@ is given in parentheses.
 | Power | tt | | 2.06 | 2.6 (limit) | mW | extracted | CI run, power |
 | Reset capacity of the feedback chain | CF = 1 pF, CSA level up 0.1 V | 84 (ff, 1.26 V, -20 C) | 138 | 210 (fast_hot) | pA | extracted | datasheet runs, reset |
 | Reset capacity of the feedback chain | CF = 8 pF | 3.08 (slow_cold) | 3.49 | 4.58 (fast_hot) | nA | extracted | datasheet runs, reset |
-| Highest rate, peak within 1% | 0.1 pC, CF = 1 pF | 761 (ff, 1.26 V, -20 C) | not measured at tt | 2130 (fast_hot) | Hz | extracted | datasheet runs, rate |
-| Highest rate, peak within 1% | 3.2 pC, CF = 8 pF | 1092 (slow_cold) | not measured at tt | 2029 (fast_hot) | Hz | extracted | datasheet runs, rate |
+| Highest rate, peak within 1% | 0.1 pC, CF = 1 pF | 761 (ff, 1.26 V, -20 C) | 1254 | 2130 (fast_hot) | Hz | extracted | datasheet runs, rate |
+| Highest rate, peak within 1% | 3.2 pC, CF = 8 pF | 1092 (slow_cold) | 1237 | 2029 (fast_hot) | Hz | extracted | datasheet runs, rate |
 | Output back within 1% of full scale | after 3.2 pC, CF = 8 pF | 9.01 (ff cold) | 10.6 | 11.4 (slow_cold) | us | extracted | datasheet runs, recovery |
 | Test pulse normal after 10x overload | 32 pC, CF = 8 pF | 0.46 (fast_hot) | 1.10 | 1.21 (slow_cold) | ms | extracted | datasheet runs, recovery |
 | Test pulse normal after 10x overload | 4 pC, CF = 1 pF | 3.17 (fast_hot) | 5.75 | 5.87 (ff cold) | ms | extracted | datasheet runs, recovery |
@@ -79,12 +79,8 @@ is given in parentheses.
 | False pulse, cf 1 to 8 pF | | 568 (fs cold) | 613 | 629 (ff cold) | fC | extracted | datasheet runs, change |
 | CSA settled after a cf change | | 0.40 (ff cold) | 0.54 | 0.66 (ff cold) | ms | extracted | datasheet runs, change |
 
-The reset capacities at tt and at ff, 1.26 V, -20 C come from a second run of
-the reset bench (`signoff sim datasheet/runs.toml reset rate --corner
-tt,ff_126_cold`) with each slice's MCF gate node started on vcg, because the
-first run's operating point failed there. The rate bench's operating point
-failed at tt in both runs, so the highest rates have no typical figure, and
-`doc/datasheet_runs.md` lists those runs as failed.
+Every datasheet-run figure comes from one run of `make datasheet-runs
+JOBS=3` (33 min), in which every bench gave its figures at every corner.
 
 The charge gain is the output peak per charge at the pin. Wait for the settling
 after power-up and after any change of `en` or `cf` before you take data. The
