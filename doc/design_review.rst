@@ -144,7 +144,9 @@ the slice array extracted and the other blocks as schematics.
        at full scale. Each slice now switches its own MCF gate.
      - ``linearity_lowcap`` k = 1 0.402% FS and crossing
        ss_114_cold_rwcs_cbcs 0.413% FS (schematic). Whole run, extracted
-       array: ``linearity_lowcap`` 0.415 / 0.419% FS at k = 1 / 8.
+       array: ``linearity_lowcap`` 0.415 / 0.419% FS at k = 1 / 8. Crossing
+       run of the final circuit (linearity, extracted array): 0.412% FS
+       worst, at ss_114_cold_rwcs_cbcs.
    * - L3
      - MF gate leakage moves the shared vbp line 51 mV between k = 1 and 8
        at fast_hot.

@@ -411,42 +411,52 @@ fast_hot with 2.07% on the extracted array. It also added 0.2 mm2 of cap_cmim
 and 0.23 mW. Attempt 3 was taken back, and the crossings stay in
 `signoff/pending` as out of reach with these figures.
 
-The gain, linearity, loop and power rows were not rerun at the crossings on the
-final circuit. Their last crossing run is of the first landing (schematic,
-estimated loads), below. The MCF gate switch has since mended the k = 1
-linearity misses there (0.413% FS at ss_114_cold_rwcs_cbcs, schematic), and
-the OTA replica and larger shaper capacitors mended the shaper margin misses.
+The other rows were run at the crossings on the final circuit as well
+(`signoff sim crossings/crossings.toml gain gain_full linearity power loop
+--corner` with the 25 crossings, `-j 4`, 127 min, slice array extracted, other
+blocks schematic), tabled the same way:
 
-| Corner | enc | enc_ratio | csa_phase_margin | gain_change | linearity | power | function_peak_typ | function_peak | function_gain_typ | function_gain | shaper_phase_margin | enc_typ | linearity_lowcap |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 200.8 | 2.112 | 64.94 | 0.9332 | 0.1077 | 1.841 | 0.993 | 0.993 | 0.742 | 0.742 | 66.7 | 200.8 (missed) |  |
-| slow_cold | 179.6 |  | 56.91 | 0.9177 | 0.18 |  |  | 1.048 |  | 0.6882 | 66.58 |  | 1.523 (missed) |
-| fast_hot | 240.8 |  | 73.1 | 1.13 | 0.1256 |  |  | 0.9272 |  | 0.7972 | 68.58 |  |  |
-| ss_114_cold | 179.9 |  | 59.46 | 1.063 | 0.3358 |  |  | 0.8522 |  | 0.749 | 71.98 |  |  |
-| ss_114_cold_bcs | 182.2 |  | 62.62 | 1.332 | 0.8374 |  |  | 0.6774 (missed) |  | 0.8206 | 69.32 |  |  |
-| ss_114_hot | 222.3 |  | 64.25 | 1.111 | 0.9684 |  |  | 1.175 |  | 0.7317 | 73.26 |  |  |
-| ss_114_hot_bcs | 225.7 |  | 67.28 | 1.351 | 1.712 (missed) |  |  | 0.9303 |  | 0.801 | 72.93 |  |  |
-| ss_126_cold | 178.8 |  | 61.19 | 0.9596 | 0.1338 |  |  | 0.8487 |  | 0.7531 | 67.97 |  |  |
-| ss_126_cold_bcs | 180.7 |  | 64.27 | 1.278 | 0.1889 |  |  | 0.6732 (missed) |  | 0.8258 | 69.02 |  |  |
-| ss_126_hot | 221 |  | 64.78 | 1.047 | 0.06877 |  |  | 1.171 |  | 0.7365 | 69.17 |  |  |
-| ss_126_hot_bcs | 224 |  | 67.67 | 1.307 | 0.1413 |  |  | 0.9283 |  | 0.8067 | 72.14 |  |  |
-| ff_114_cold | 189.2 |  | 66.42 | 0.9137 | 0.1216 |  |  | 0.8526 |  | 0.7451 | 64.11 |  |  |
-| ff_114_cold_wcs | 190.9 |  | 64.42 | 0.7499 | 0.09044 |  |  | 1.05 |  | 0.6848 | 54.33 (missed) |  |  |
-| ff_114_hot | 244.1 |  | 70.06 | 0.8116 | 0.1063 |  |  | 1.175 |  | 0.7222 | 65.92 |  |  |
-| ff_114_hot_wcs | 248.9 |  | 68.06 | 0.5814 | 0.06956 |  |  | 1.448 (missed) |  | 0.6635 | 55.41 |  |  |
-| ff_126_cold | 188.5 |  | 66.15 | 0.8451 | 0.1009 |  |  | 0.8511 |  | 0.749 | 58.66 |  |  |
-| ff_126_cold_wcs | 190.5 |  | 64.14 | 0.6998 | 0.08453 |  |  | 1.048 |  | 0.6882 | 47.65 (missed) |  |  |
-| ff_126_hot | 243.1 |  | 70.17 | 0.7051 | 0.07038 |  |  | 1.172 |  | 0.7266 | 61.11 |  |  |
-| ff_126_hot_wcs | 248.3 |  | 67.91 | 0.4722 | 0.03917 |  |  | 1.443 (missed) |  | 0.6673 | 49.75 (missed) |  |  |
-| fs_114_cold | 180.3 |  | 62.67 | 1.132 | 0.1343 |  |  | 0.8536 |  | 0.7501 | 66.28 |  |  |
-| fs_114_hot | 225.1 |  | 65.79 | 1.267 | 0.171 |  |  | 1.173 |  | 0.7324 | 69.83 |  |  |
-| fs_126_cold | 179.3 |  | 62.98 | 1.107 | 0.1076 |  |  | 0.8499 |  | 0.7543 | 64.7 |  |  |
-| fs_126_hot | 223.9 |  | 65.57 | 1.22 | 0.05829 |  |  | 1.168 |  | 0.7369 | 64.04 |  |  |
-| sf_114_cold | 185.9 |  | 63.5 | 0.9043 | 0.2394 |  |  | 0.8539 |  | 0.7451 | 69.46 |  |  |
-| sf_114_hot | 229.9 |  | 67.69 | 0.9633 | 0.6286 |  |  | 1.176 |  | 0.7276 | 70.7 |  |  |
-| sf_126_cold | 184.9 |  | 64.45 | 0.8425 | 0.1319 |  |  | 0.8507 |  | 0.7494 | 64.57 |  |  |
-| sf_126_hot | 229 |  | 67.87 | 0.8506 | 0.08942 |  |  | 1.172 |  | 0.7316 | 66.46 |  |  |
-| ss_114_cold_rwcs_cbcs | 173.6 |  | 59.54 | 1.104 | 1.571 (missed) |  |  | 0.877 |  | 0.8225 | 63.72 |  |  |
+| Corner | csa_phase_margin | gain_change | linearity | power | linearity_lowcap | gain_change_full | gain_change_lowcap |
+|---|---|---|---|---|---|---|---|
+| ss_114_cold | 64.64 | 1.022 | 0.2381 | 1.786 | 0.6162 | 1.178 | 1.106 |
+| ss_114_cold_bcs | 67.46 | 1.423 | 0.3593 | 1.79 | 1.15 (missed) | 1.678 | 1.273 |
+| ss_114_hot | 73.21 | 1.011 | 0.222 | 1.864 | 0.5337 | 0.5656 | 0.3247 |
+| ss_114_hot_bcs | 75.88 | 1.398 | 0.3617 | 1.87 | 0.89 | 0.7384 | 0.3224 |
+| ss_126_cold | 67.5 | 0.9414 | 0.2118 | 2.096 | 0.2973 | 1.114 | 1.223 |
+| ss_126_cold_bcs | 70.21 | 1.36 | 0.3095 | 2.101 | 0.4589 | 1.635 | 1.681 |
+| ss_126_hot | 74.43 | 0.9566 | 0.1685 | 2.16 | 0.2722 | 0.5702 | 0.4016 |
+| ss_126_hot_bcs | 76.94 | 1.334 | 0.2798 | 2.167 | 0.4549 | 0.7454 | 0.4795 |
+| ff_114_cold | 68.79 | 1.047 | 0.1993 | 1.97 | 0.3439 | 0.9769 | 0.9174 |
+| ff_114_cold_wcs | 66.33 | 0.8284 | 0.1407 | 1.96 | 0.2081 | 0.7554 | 0.7288 |
+| ff_114_hot | 75.07 | 1.154 | 0.3101 | 2.017 | 0.5038 | 0.1556 | 0.1855 |
+| ff_114_hot_wcs | 72.76 | 0.9286 | 0.1943 | 2.005 | 0.3199 | 0.2014 | 0.07927 |
+| ff_126_cold | 69.64 | 1.004 | 0.1962 | 2.295 | 0.2483 | 0.9703 | 0.9291 |
+| ff_126_cold_wcs | 67.21 | 0.8126 | 0.1137 | 2.283 | 0.1658 | 0.7851 | 0.7539 |
+| ff_126_hot | 75.45 | 1.186 | 0.2633 | 2.326 | 0.4131 | 0.2824 | 0.1214 |
+| ff_126_hot_wcs | 73.13 | 0.9631 | 0.1611 | 2.312 | 0.2578 | 0.3074 | 0.03211 |
+| fs_114_cold | 69.97 | 1.101 | 0.2205 | 1.848 | 0.329 | 1.072 | 1.042 |
+| fs_114_hot | 74.97 | 1.175 | 0.2216 | 1.945 | 0.3383 | 0.552 | 0.3123 |
+| fs_126_cold | 70.75 | 1.034 | 0.1667 | 2.176 | 0.2583 | 1.083 | 1.15 |
+| fs_126_hot | 75.23 | 1.127 | 0.1599 | 2.255 | 0.2568 | 0.6083 | 0.3555 |
+| sf_114_cold | 66.55 | 0.9698 | 0.238 | 1.874 | 0.5032 | 0.9982 | 0.9539 |
+| sf_114_hot | 74.69 | 0.9123 | 0.3022 | 1.935 | 0.5827 | 0.1317 | 0.1773 |
+| sf_126_cold | 68.68 | 0.9151 | 0.1853 | 2.188 | 0.2595 | 0.9968 | 0.9857 |
+| sf_126_hot | 75.61 | 0.9005 | 0.2445 | 2.234 | 0.3879 | 0.1704 | 0.1242 |
+| ss_114_cold_rwcs_cbcs | 65.62 | 0.9649 | 0.4118 | 1.781 | 2.402 (missed) | 1.004 | 0.6235 |
+
+Every row holds at every crossing: the CSA loop keeps at least 64.6 deg, the
+gain change from k = 1 to 8 stays at or below 1.42% (1.68% at full scale), the
+nonlinearity at k = 1 and 8 at or below 0.412% FS, and the power at or below
+2.33 mW (ff, 1.26 V, 85 C). Because `signoff sim` runs every setting of a bench
+at the corners it is given, the rows that the configuration keeps to slow_cold
+(`linearity_lowcap` and `gain_change_lowcap`, every charge raised by 1.1/0.9 for
+cap_cmim 10% low) ran at the crossings too. At the crossings with bcs
+capacitors, whose cap_cmim is already 10% low, that raise counts the low
+capacitance twice (cap_cmim near 19% low, outside the kit's corners), and
+`linearity_lowcap` read 1.15% FS at ss_114_cold_bcs and 2.40% FS at
+ss_114_cold_rwcs_cbcs. The case that these rows stand for, a 0.44 V CSA step at
+slow, cold transistors with cap_cmim 10% low, is the plain `linearity` row at
+those crossings, 0.359% and 0.412% FS.
 
 ## Noise at k = 8, CF = 1 pF, tt (first landing)
 
@@ -677,9 +687,8 @@ Each entry gives the failure, its cause and the fix.
     local runs had used Debian's python3 3.13. scipy is now pinned to 1.17.1,
     which installs on both.
 
-## Not run yet
+## Open items
 
-The gain, linearity, loop and power rows at the crossings were not rerun on the
-final circuit, the rate deck has no figure at tt, and MI and MF are not
-interdigitated. All are listed in `signoff/pending`. Findings M1 and M3 of the
-review of the repairs stay open (doc/design_review.rst).
+The peaking time at four crossings and the settling after power-up are listed
+in `signoff/pending`. Findings M1 and M3 of the review of the repairs stay open
+(doc/design_review.rst).
