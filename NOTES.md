@@ -689,6 +689,8 @@ Each entry gives the failure, its cause and the fix.
 
 ## Open items
 
-The peaking time at four crossings and the settling after power-up are listed
-in `signoff/pending`. Findings M1 and M3 of the review of the repairs stay open
+The peaking time at four crossings is listed in `signoff/pending` as out of
+reach. The settling after power-up (up to 90 ms at fs, 1.26 V, -20 C) has no
+limit in the specification. It is measured and stated in the datasheet, not
+mended. Findings M1 and M3 of the review of the repairs stay open
 (doc/design_review.rst).
