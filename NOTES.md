@@ -220,6 +220,25 @@ switch). The planted layout fault
 is now refused by `make layout` itself, because `signoff extract` runs the LVS
 match before it writes the netlist.
 
+### Extracted against schematic
+
+The rows judged on the extracted array, from the CI run of commit 89921f7
+(extracted) and from `signoff sim signoff/woodstack.toml enc loop gain --corner
+tt,slow_cold,fast_hot --schematic` on the same commit (schematic array), tt /
+slow_cold / fast_hot:
+
+| Row | Extracted | Schematic |
+|---|---|---|
+| enc (e-) | 180.0 / 162.5 / 210.4 | 175.6 / 158.6 / 205.8 |
+| csa_phase_margin at k = 8 (deg) | 72.0 / 62.4 / 78.3 | 71.0 / 61.5 / 77.1 |
+| csa_phase_margin at k = 1 (deg) | 98.6 / 98.7 / 99.6 | 99.0 / 99.1 / 99.8 |
+| gain_change (%) | 0.95 / 0.77 / 1.59 | 0.84 / 0.69 / 1.31 |
+
+The wiring adds 2.2 to 2.5% to the ENC, mostly through the 328 fF on in, and
+0.08 to 0.28 points to the gain change through the out load that every slice
+adds. The extra load on out at k = 8 lowers the CSA loop's crossover a little,
+which gains about 1 deg of margin.
+
 ## Repairs after the first landing
 
 The changes below answer the review of the first landing (Design review of the

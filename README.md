@@ -42,10 +42,10 @@ The output pulse is negative-going from a baseline near 0.66 V. Full scale is
 The figures below come from the sign-off run `signoff run signoff/woodstack.toml`
 with the slice array simulated from the extraction of its drawn layout and every
 other block as a schematic, as `.ci/run` made it in a clean clone of commit
-8f68692 (both configurations SIGNOFF PASS). A second run on commit 4dbd9e6,
-which changed only documents and the datasheet runs' fixture, passed both
-configurations again in 17 minutes on 8 cores, with the same ENC and model
-error at tt. The corners
+8f68692 (both configurations SIGNOFF PASS). A run on commit 89921f7, whose
+circuit and layout are the same, passed both configurations again with every
+figure the same, in 15.5 minutes on 8 cores with Python 3.11 and an empty
+`HOME`. The corners
 are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, resistors and capacitors
 wcs) and fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs). The
 datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with the recorded
