@@ -51,7 +51,7 @@ plots: schem sweep
 
 # every row at every corner, with the fixed-seed mismatch runs, then the
 # slice order under a width gradient
-corners: netlist
+corners: netlist layout
 	@mkdir -p runs
 	signoff run $(CONFIG) --only spec -v | tee runs/corners.log
 	cp build/signoff/woodstack/spec/table.md build/signoff/woodstack/spec/values.csv runs/

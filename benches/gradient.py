@@ -18,15 +18,9 @@ ORDERS = {"centre": CENTRE_OUT, "plain": PLAIN}
 
 # Width change per slice pitch, every device of the slice
 GRADIENT = 0.005
-PITCH_UM = 41.0
 
-# Row centre of each device in the drawn slice, um above the slice centre
-# (layout/slice_array.tcl). The vertical case puts the same gradient along the
-# slice's height into every slice, to show what MI at the bottom and MF at the
-# top of one slice see.
-ROW_UM = {"msp": 35.92, "invp": 35.92, "mf": 27.98, "mcf": 20.04, "mcu": 20.04,
-          "ml": 3.73, "msn": -12.36, "invn": -12.36, "rs": -12.36,
-          "mci": -24.68, "mcg": -24.68, "mi": -34.12}
+# Drawn slice's pitch and device rows, as make layout prints them
+MAGIC_LOG = ROOT / "build/layout/magic.log"
 
 SETTINGS = [1, 2, 4, 8]
 LEAVES = ["bias", "fbank", "rfb", "ota", "shaper_net", "buffer"]
@@ -61,11 +55,23 @@ def scaled_slice(netlist, name, scale_of):
     return "\n".join(lines)
 
 
+def layout_rows(text):
+    """Return the slice pitch and each device's row centre above the slice centre, in um."""
+    pitch = re.search(r"^slice pitch ([0-9.]+) um", text, re.M)
+    rows = {key: float(value) for key, value in re.findall(r"^row (\w+) (-?[0-9.]+)$", text, re.M)}
+    if not pitch or not rows:
+        fail(f"{MAGIC_LOG} has no slice pitch or rows; run make layout")
+    return float(pitch.group(1)), rows
+
+
 def row_scale(device):
-    """Return the width scale of a device under the vertical gradient."""
-    if device not in ROW_UM:
-        fail(f"no row for slice device {device}")
-    return 1 + GRADIENT * ROW_UM[device] / PITCH_UM
+    """Return the width scale of a device under the gradient along the slice height.
+
+    The same gradient goes into every slice, to show what MI at the bottom and
+    MF at the top of one slice see."""
+    if device not in ROWS:
+        fail(f"no row for slice device {device} in {MAGIC_LOG}")
+    return 1 + GRADIENT * ROWS[device] / PITCH
 
 
 def array_text(positions, gradient):
@@ -120,9 +126,12 @@ def simulate(name, text):
 
 
 def main():
-    global BENCH, HEADER, NETLIST
+    global BENCH, HEADER, NETLIST, PITCH, ROWS
     BENCH = Bench("gradient")
     HEADER, NETLIST = BENCH.header, BENCH.netlist
+    if not MAGIC_LOG.exists():
+        fail(f"no {MAGIC_LOG}; run make layout")
+    PITCH, ROWS = layout_rows(MAGIC_LOG.read_text())
 
     cases = [("none", PLAIN, 0.0)] + [(order, positions, GRADIENT) for order, positions in ORDERS.items()]
     cases.append(("vertical", None, GRADIENT))

@@ -43,7 +43,7 @@ while case lt 2
   let final = capacity + 300p
   let spacing = (final - first)/200
 
-  * then on 200 points around it, with the chain current there
+  * then on a 200th of the span around the knee, with the chain current there
   * The fine sweep starts at zero leakage on that step. Each point then starts
   * from the one before, because an operating point of its own near the knee
   * fails gmin and source stepping at tt with CF = 8 pF.

@@ -246,6 +246,12 @@ place $c_mcu $x_pu $y_c
 place $c_mcg $x_sw $y_g
 place $c_mi $xc $y_h
 
+# row centres above the slice centre, read by the gradient bench
+foreach {key y} [list msp $y_a invp $y_a mf $y_b mcf $y_c mcu $y_c \
+        ml [expr {($y_d + $y_e) / 2}] msn $y_f invn $y_f rs $y_f mci $y_g mcg $y_g mi $y_h] {
+    puts [format "row %s %.3f" $key [expr {$y + $height / 2}]]
+}
+
 # wells and ties
 rect nwell 0 0 $pitch $y_well
 ntie $y_vdd

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from woodstack.bench import Bench
+from woodstack.bench import TROUBLE, Bench
 
 DIVIDER = """* divider
 v1 a 0 1
@@ -55,3 +55,9 @@ def test_missing_header_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(SystemExit):
         Bench("test")
+
+
+def test_transient_op_counts_as_trouble():
+    assert TROUBLE.search("Warning: source stepping failed\nNote: Transient op started\n")
+    assert TROUBLE.search("Error: no such vector v(x)\n")
+    assert not TROUBLE.search("Note: Simulation executed from .control section\n")

@@ -24,11 +24,11 @@ class Bench:
             self.work = Path(os.environ["SIGNOFF_DIR"])
             self.corner = os.environ["SIGNOFF_CORNER"]
             kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+            shutil.copy(kit, self.work)
         except KeyError as missing:
             self.fail(f"{missing} is not set; run through signoff")
         except OSError as error:
             self.fail(str(error))
-        shutil.copy(kit, self.work)
 
     def fail(self, message):
         print(f"{self.name}: {message}", file=sys.stderr)

@@ -351,8 +351,8 @@ against 200.8 e-, 1.841 mW and 0.93%.
 per slice pitch from the array centre, then compares centre-out placement with
 plain order 0 to 7. A fourth case puts the same strength of gradient along the
 slice height into every slice, with each device widened by its row's distance
-from the slice centre (MI at the bottom 0.42% narrower, MF at the top 0.34%
-wider). At tt on the final slices (`signoff sim signoff/woodstack.toml gradient
+from the slice centre as `make layout` prints it (MI at the bottom 0.42%
+narrower, MF at the top 0.34% wider). At tt on the final slices (`signoff sim signoff/woodstack.toml gradient
 --corner tt`, schematic array), ENC in e- at CF = 1 pF and the shaped peak at
 1 pC, CF = 8 pF, against k = 8:
 
