@@ -1,6 +1,7 @@
 """Model fit from block runs"""
 
 import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -17,6 +18,7 @@ from woodstack.rawfile import RawFileError, read_raw  # noqa: E402
 
 BLOCKS = ROOT / "benches" / "model"
 DETECTOR = 10e-12
+SMALL_CHARGE = 0.1e-12
 MISMATCH_SAMPLES = 20
 LEVELS = ["csa", "shaper", "woodstack"]
 
@@ -168,7 +170,15 @@ def main():
     chain = {str(k): {str(cf): need(chain_run, [f"chain_{k}{cf}"], "rfb")[0] for cf in model.SETTINGS_CF}
              for k in model.SETTINGS_K}
     keep("chain", chain, "benches/model/rfb.sp op at every setting")
+    saturation = {str(k): {str(cf): need(chain_run, [f"saturation_{k}{cf}"], "rfb")[0] for cf in model.SETTINGS_CF}
+                  for k in model.SETTINGS_K}
+    keep("chain_saturation", saturation, "benches/model/rfb.sp op at every setting, out 0.3 V higher")
     keep("chain_reference", need(chain_run, ["chain_ref"], "rfb")[0], "benches/model/rfb.sp op, k = 8, CF = 1 pF")
+    try:
+        kelvin = 273.15 + float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        fail("SIGNOFF_TEMP is not a temperature")
+    keep("thermal_voltage", 1.380649e-23 * kelvin / model.ELECTRON_CHARGE, "kT/q at the corner temperature")
     chain_plot = noise_plot(WORK / "rfb_noise.raw")
     chain_frequency = np.real(chain_plot.vector("frequency"))
     white, flicker = fit_white_flicker(chain_frequency, np.abs(chain_plot.vector("onoise_spectrum")) ** 2)
@@ -248,6 +258,8 @@ def main():
     print(f"enc_spread = {spread_model:.4g}")
     for name, value in model.enc_terms(p, 8, 1).items():
         print(f"enc_{name}_e = {value ** 0.5:.4g}")
+    for cf in model.SETTINGS_CF:
+        print(f"gain_change_cf{cf}_pct = {model.gain_change_pct(p, cf, SMALL_CHARGE):.4g}")
     print(f"enc_error_pct = {100 * abs(figures['enc_e'] / enc_transistor - 1):.4g}")
 
 

@@ -17,15 +17,16 @@ def ideal_parameters(points_per_decade=100, top=1e8):
     frequency = np.logspace(3, math.log10(top), int(points_per_decade * (math.log10(top) - 3)) + 1)
     x = 2 * np.pi * frequency * TAU
     time = np.arange(0, 20e-6, 1e-9)
-    chain = {k: {cf: 1e-10 for cf in model.SETTINGS_CF} for k in model.SETTINGS_K}
+    # a chain far too weak to move the pulse
+    chain = {k: {cf: 1e-16 for cf in model.SETTINGS_CF} for k in model.SETTINGS_K}
     return {
         "corner": "test",
         "c_detector": 10e-12, "gm_slice": 1e3, "cgg_slice": 0.25e-12, "c_in_off": 0.0, "c_in_wire": 0.0,
         "c_io_wire": 0.0, "c_fp_slice": 0.0, "c_fold_slice": 1e-15, "gm_cascode": 1e3,
         "c_out_slice": 0.0, "c_out_wire": 0.0, "c_shaper_load": 50e-12, "open_loop_gain": 1e12,
         "series_white": 1e-17, "series_flicker": 0.0, "parallel_white": 0.0, "parallel_flicker": 0.0,
-        "chain_reference": 1e-10, "chain_noise_exponent": 1.0, "mismatch_white_sigma": 0.02, "gradient_per_m": 0.0,
-        "slice_pitch": 41e-6, "step_volts": 0.01,
+        "chain_reference": 1e-16, "chain_noise_exponent": 1.0, "mismatch_white_sigma": 0.02, "gradient_per_m": 0.0,
+        "slice_pitch": 41e-6, "step_volts": 0.01, "thermal_voltage": 0.025852,
         "frequency": frequency,
         "bias_series": np.zeros_like(frequency),
         "shaper_gain2": x**2 / (1 + x**2) ** 3,
@@ -36,6 +37,7 @@ def ideal_parameters(points_per_decade=100, top=1e8):
         "transfer_out": np.linspace(0.8, 0.0, 401),
         "feedback": {cf: cf * 1e-12 for cf in model.SETTINGS_CF},
         "chain": chain,
+        "chain_saturation": {k: {cf: 2e-16 for cf in model.SETTINGS_CF} for k in model.SETTINGS_K},
     }
 
 
@@ -63,6 +65,48 @@ def test_shaped_peak_of_ideal_shaper():
     expected = ELECTRON_CHARGE / 1e-12 * SHAPER_PEAK
     print(f"peak per electron {per_electron:.4e} V, expected {expected:.4e} V")
     assert per_electron == pytest.approx(expected, rel=0.002)
+
+
+# Peak of the equal-constant CR-(RC)^2 step response, 2 exp(-2), over its
+# integral up to the peak, tau (1 - 5 exp(-2)): a slow decay of tau_f takes
+# 1.1945 tau / tau_f of the peak, and a ramp of slope a takes 1.1945 a tau / V.
+DECAY_LOSS = (1 - 5 * math.exp(-2)) / (2 * math.exp(-2))
+
+
+def test_chain_decay_small_signal():
+    p = ideal_parameters()
+    plain = model.volts_per_electron(p, 8, 1)
+    tau_f = 100 * TAU
+    p["chain_saturation"][8][1] = p["chain"][8][1] + p["thermal_voltage"] * 1e-12 / tau_f
+    ratio = model.volts_per_electron(p, 8, 1) / plain
+    print(f"small-signal peak with tau_f = 100 tau: {ratio:.5f}, first order {1 - DECAY_LOSS / 100:.5f}")
+    assert ratio == pytest.approx(1 - DECAY_LOSS / 100, abs=3e-4)
+
+
+def test_chain_decay_ramp_at_large_charge():
+    p = ideal_parameters()
+    plain = model.volts_per_electron(p, 8, 1)
+    # a 1 V step discharged at 0.01 V per tau
+    p["chain_saturation"][8][1] = p["chain"][8][1] + 0.01 * 1e-12 / TAU
+    ratio = model.volts_per_electron(p, 8, 1, charge=1e-12) / plain
+    print(f"peak with a ramp of 1% per tau: {ratio:.5f}, first order {1 - DECAY_LOSS / 100:.5f}")
+    assert ratio == pytest.approx(1 - DECAY_LOSS / 100, abs=3e-4)
+
+    # the same chain at a small charge acts as U_T CF / I_F, about 39 times faster
+    small = model.volts_per_electron(p, 8, 1) / plain
+    assert small < ratio - 0.2
+
+
+def test_gain_change_follows_the_chain_in_both_orders():
+    p = ideal_parameters()
+    assert model.gain_change_pct(p, 1, 1e-16) == pytest.approx(0.0, abs=1e-6)
+    fast = p["thermal_voltage"] * 1e-12 / (100 * TAU)
+    for first, last in ((fast, 0.0), (0.0, fast)):
+        p["chain_saturation"][1][1] = p["chain"][1][1] + first
+        p["chain_saturation"][8][1] = p["chain"][8][1] + last
+        change = model.gain_change_pct(p, 1, 1e-16)
+        print(f"gain change with the decay at k = {1 if first else 8}: {change:.4f}%")
+        assert change == pytest.approx(DECAY_LOSS, rel=0.05)
 
 
 def test_dominant_pole_first_order():
@@ -134,8 +178,9 @@ def write_parameters(path, p):
         value = p[name]
         entries[name] = {"value": value.tolist() if isinstance(value, np.ndarray) else value, "run": "test"}
     entries["feedback"] = {"value": {str(cf): v for cf, v in p["feedback"].items()}, "run": "test"}
-    entries["chain"] = {"value": {str(k): {str(cf): v for cf, v in row.items()} for k, row in p["chain"].items()},
-                        "run": "test"}
+    for name in ("chain", "chain_saturation"):
+        entries[name] = {"value": {str(k): {str(cf): v for cf, v in row.items()} for k, row in p[name].items()},
+                         "run": "test"}
     path.write_text(json.dumps({"corner": "test", "parameters": entries}))
     return entries
 
@@ -147,7 +192,8 @@ def test_parameter_file_round_trip(tmp_path):
     assert model.enc(loaded, 8, 1) == pytest.approx(model.enc(p, 8, 1))
 
 
-@pytest.mark.parametrize("damage", ["missing", "not json", "no run", "nan", "short", "chain hole", "grid"])
+@pytest.mark.parametrize("damage", ["missing", "not json", "no run", "nan", "short", "chain hole",
+                                    "saturation hole", "grid"])
 def test_bad_parameter_file_fails(tmp_path, damage):
     path = tmp_path / "p.json"
     entries = write_parameters(path, ideal_parameters(points_per_decade=20))
@@ -164,6 +210,8 @@ def test_bad_parameter_file_fails(tmp_path, damage):
             entries["post_noise"]["value"] = entries["post_noise"]["value"][:-1]
         elif damage == "chain hole":
             del entries["chain"]["value"]["3"]["5"]
+        elif damage == "saturation hole":
+            del entries["chain_saturation"]["value"]["8"]["1"]
         elif damage == "grid":
             entries["frequency"]["value"][4] = entries["frequency"]["value"][3]
         path.write_text(json.dumps({"corner": "test", "parameters": entries}))

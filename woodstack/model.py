@@ -21,11 +21,11 @@ SCALARS = {
     "c_out_slice": "F", "c_out_wire": "F", "c_shaper_load": "F", "open_loop_gain": "",
     "series_white": "V^2/Hz", "series_flicker": "V^2", "parallel_white": "A^2/Hz",
     "parallel_flicker": "A^2", "chain_reference": "A", "chain_noise_exponent": "", "mismatch_white_sigma": "",
-    "gradient_per_m": "1/m", "slice_pitch": "m", "step_volts": "V",
+    "gradient_per_m": "1/m", "slice_pitch": "m", "step_volts": "V", "thermal_voltage": "V",
 }
 ARRAYS = ["frequency", "bias_series", "shaper_gain2", "post_noise", "step_time", "step_response",
           "transfer_in", "transfer_out"]
-TABLES = ["feedback", "chain"]
+TABLES = ["feedback", "chain", "chain_saturation"]
 
 
 class ModelError(Exception):
@@ -71,10 +71,11 @@ def load(path):
             len(values["transfer_in"]) != len(values["transfer_out"]):
         raise ModelError(f"{path}: a curve has unequal columns")
     values["feedback"] = _table(path, entries["feedback"]["value"], SETTINGS_CF, "feedback")
-    chain = entries["chain"]["value"]
-    if not isinstance(chain, dict):
-        raise ModelError(f"{path}: chain is not a table")
-    values["chain"] = {k: _table(path, chain.get(str(k)), SETTINGS_CF, f"chain k={k}") for k in SETTINGS_K}
+    for name in ("chain", "chain_saturation"):
+        chain = entries[name]["value"]
+        if not isinstance(chain, dict):
+            raise ModelError(f"{path}: {name} is not a table")
+        values[name] = {k: _table(path, chain.get(str(k)), SETTINGS_CF, f"{name} k={k}") for k in SETTINGS_K}
     values["corner"] = str(data.get("corner", "?"))
     return values
 
@@ -144,23 +145,54 @@ def csa_response(p, k, cf, frequency):
 
 # Signal
 
-def pulse(p, k, cf):
-    """Return time and the output per volt of ideal CSA step, through the CSA poles and the shaper."""
+def pulse(p, k, cf, step=None):
+    """Return time and the output per volt of CSA step, through the CSA poles, the chain and the shaper.
+
+    The chain carries (I_F - I_0)(1 - exp(-v / U_T)) more than at rest, with
+    I_F its saturation current and I_0 its current at the channel's levels, so
+    a step well below U_T decays with U_T CF / (I_F - I_0) and a larger one as
+    a ramp of (I_F - I_0) / CF. Without a step the small-signal pulse is
+    returned.
+    """
     time = p["step_time"]
     uniform = np.arange(time[0], time[-1], 1e-9)
-    response = np.interp(uniform, time, p["step_response"])
+    shaper = np.interp(uniform, time, p["step_response"])
     omega0 = math.sqrt(dominant_pole(p, k, cf) * fold_pole(p))
     zeta = damping(p, k, cf)
     csa = signal.lti([omega0**2], [1, 2 * zeta * omega0, omega0**2])
-    _, shaped, _ = signal.lsim(csa, response, uniform - uniform[0])
+    _, rise = signal.step(csa, T=uniform - uniform[0])
+    volts = 1e-3 * p["thermal_voltage"] if step is None else step
+    output = chain_decay(p, k, cf, volts * rise, uniform[1] - uniform[0]) / volts
+    shaped = signal.fftconvolve(np.diff(output, prepend=0.0), shaper)[: len(uniform)]
     return uniform, shaped
 
 
-def volts_per_electron(p, k, cf):
-    """Output peak per electron, q / CF times gamma_ol times the shaped peak."""
-    _, shaped = pulse(p, k, cf)
+def chain_decay(p, k, cf, level, step):
+    """CSA output with the charge that the chain takes back from CF, by forward Euler."""
+    spare = max(abs(p["chain_saturation"][k][cf]) - abs(p["chain"][k][cf]), 0.0)
+    rate = spare / feedback_capacitance(p, k, cf) * step
+    thermal = p["thermal_voltage"]
+    output = np.empty_like(level)
+    taken = 0.0
+    for index, value in enumerate(level):
+        output[index] = value - taken
+        taken += rate * -math.expm1(-output[index] / thermal)
+    return output
+
+
+def volts_per_electron(p, k, cf, charge=None):
+    """Output peak per electron, q / CF times gamma_ol times the shaped peak, at a small charge or at charge."""
+    feedback = feedback_capacitance(p, k, cf)
+    attenuation = static_attenuation(p, k, cf)
+    step = None if charge is None else charge / feedback * attenuation
+    _, shaped = pulse(p, k, cf, step)
     peak = float(np.max(np.abs(shaped)))
-    return ELECTRON_CHARGE / feedback_capacitance(p, k, cf) * static_attenuation(p, k, cf) * peak
+    return ELECTRON_CHARGE / feedback * attenuation * peak
+
+
+def gain_change_pct(p, cf, charge):
+    """Change of the charge gain from k = 8 to k = 1 at charge, magnitude, in percent."""
+    return 100 * abs(volts_per_electron(p, 1, cf, charge) / volts_per_electron(p, SLICES, cf, charge) - 1)
 
 
 # Noise (Slice-Based Analog Design, Sections III-D and V-B)

@@ -1,7 +1,7 @@
 * model block: feedback chain current and noise at every setting
 * in and out are held at the channel's levels, and the current into in is read
 * through a 1 Ohm transresistance for .noise.
-.param vin_op=0.26 vout_op=0.35 k=8 cf=1
+.param vin_op=0.26 vout_op=0.35 k=8 cf=1 vstep=0
 
 * supply, reference and bias lines
 vdd vdd 0 {vdd}
@@ -25,7 +25,7 @@ vcf2 cf2 0 {vdd*floor((cf-1)/4)}
 xrfb in out ibr vbn en0 en1 en2 en3 en4 en5 en6 en7 cf0 cf1 cf2 vdd 0 rfb
 vheld held 0 dc {vin_op}
 vmeas held in dc 0
-vout out 0 dc {vout_op} ac 1
+vout out 0 dc {vout_op+vstep} ac 1
 hsense sense 0 vmeas 1
 
 .control
@@ -59,6 +59,14 @@ foreach setting 11 12 13 14 15 16 17 18 21 22 23 24 25 26 27 28 31 32 33 34 35 3
   op
   let chain = i(vmeas)
   echo "chain_$setting = $&chain"
+
+  * out 0.3 V higher, where the chain runs at its saturation current
+  alterparam vstep = 0.3
+  reset
+  op
+  let saturation = i(vmeas)
+  echo "saturation_$setting = $&saturation"
+  alterparam vstep = 0
 end
 .endc
 .end
