@@ -116,14 +116,16 @@ model: netlist layout
 	    python3 -m woodstack.model show build/model/$$corner/$(MODEL_FILE) || exit 1; \
 	done | tee runs/model.log
 
-# every (k, CF) setting on the model at tt, with transistor spot checks on the
-# extracted array beside it
+# every (k, CF) setting on the model at tt, with transistor spot checks of ENC
+# and of the gain change at every CF code on the extracted array beside it
 sweep: netlist layout
 	@mkdir -p runs
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model/tt
 	signoff sim $(CONFIG) enc --corner tt --samples 0 --at k=1,4,8 --at cf=1,4,8 -j 3 --out build/sweep
+	signoff sim $(CONFIG) gain --corner tt --samples 0 --at cf=1,2,3,4,5,6,7,8 --at charge=0.1p -j 3 \
+	    --out build/sweep_gain
 	python3 -m woodstack.model sweep build/model/tt/spec/model/tt/model_parameters.json \
-	    --spot build/sweep/spec/values.csv > doc/sweep.md
+	    --spot build/sweep/spec/values.csv --gain-spot build/sweep_gain/spec/values.csv > doc/sweep.md
 	tail -n 3 doc/sweep.md
 
 clean:

@@ -217,3 +217,23 @@ def test_bad_parameter_file_fails(tmp_path, damage):
         path.write_text(json.dumps({"corner": "test", "parameters": entries}))
     with pytest.raises(model.ModelError):
         model.load(path)
+
+
+def test_gain_spot_checks_by_feedback_code(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "gain_change_all,tt charge=0.1p cf=2.0,1.5,%,extracted\n"
+                    "enc,tt cf=1.0 k=8.0,180.0,e- rms,extracted\n"
+                    "gain_change_all,tt charge=0.1p cf=1.0,1.9,%,extracted\n")
+    checks = model.spot_checks(path, "gain_change_all", ("cf",))
+    assert checks == {1: 1.9, 2: 1.5}
+    lines = model.gain_table(ideal_parameters(points_per_decade=20), checks)
+    print("\n".join(lines))
+    assert lines[2].endswith("| 1.90 |") and lines[3].endswith("| 1.50 |") and lines[4].endswith("|  |")
+
+    # a garbled value or no such row fails
+    path.write_text("row,where,value,unit,netlist\ngain_change_all,tt charge=0.1p cf=1.0,n/a,%,x\n")
+    with pytest.raises(model.ModelError):
+        model.spot_checks(path, "gain_change_all", ("cf",))
+    with pytest.raises(model.ModelError):
+        model.spot_checks(path, "enc")
