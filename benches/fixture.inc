@@ -1,5 +1,5 @@
 * Channel test fixture
-* The detector is 10 pF with a current pulse of 2 ns edges and 10 ns width
+* The detector is cdet (10 pF unless a row sets it) with a current pulse of 2 ns edges and 10 ns width
 * starting at 1 us. Settings come through 1 kOhm, and out carries 10 pF and 1 MOhm.
 
 * supply and reference
@@ -34,8 +34,8 @@ rcf2 cf2s cf2 1k
 
 * detector, electron charge leaves the input
 * scale multiplies every charge, so a row can stand in for cap_cmim 10% low.
-.param scale=1
-cdet in 0 10p
+.param scale=1 cdet=10p
+cdet in 0 {cdet}
 iq in 0 dc 0 ac 0 pwl(0 0 1u 0 1.002u {scale*charge/10n} 1.010u {scale*charge/10n} 1.012u 0)
 
 * chip load

@@ -12,6 +12,7 @@ vinj a x dc 0 ac 1
 iinj 0 x dc 0 ac 0
 xfbank in x cf0 cf1 cf2 vdd 0 fbank
 xrfb in x ibr vbn en0 en1 en2 en3 en4 en5 en6 en7 cf0 cf1 cf2 vdd 0 rfb
+xcomp x en1 en2 en3 en4 en5 en6 en7 0 ccomp
 xshaper x rc ibo vref vdd 0 shaper
 xbuffer rc out ibb vdd 0 buffer
 
@@ -30,14 +31,15 @@ xbuffer rc out ibb vdd 0 buffer
 
 .control
 set num_threads=1
-op
+save x vinj#branch
 
-* voltage injection, then current injection
-ac dec 40 1k 3g
+* Run no separate op. Each ac solves its own operating point, which is most of
+* a run's time, and the lowest crossover is near 4 MHz.
+ac dec 40 100k 3g
 let v1 = v(x)
 alter vinj acmag=0
 alter iinj acmag=1
-ac dec 40 1k 3g
+ac dec 40 100k 3g
 let i2 = i(vinj)
 
 * return ratio from the two injections

@@ -72,6 +72,7 @@ cin in vss 328f
 cout csa vss 257f
 xfbank in csa cf0 cf1 cf2 vdd vss fbank
 xrfb in csa ibr vbn en0 en1 en2 en3 en4 en5 en6 en7 cf0 cf1 cf2 vdd vss rfb
+xcomp csa en1 en2 en3 en4 en5 en6 en7 vss ccomp
 xshaper csa rc ibo vref vdd vss shaper
 xbuffer rc out ibb vdd vss buffer
 .ends woodstack_mirror

@@ -49,7 +49,8 @@ rcf1 cf1s cf1 1k
 rcf2 cf2s cf2 1k
 
 * add the detector and chip load
-cdet in 0 10p
+.param cdet=10p
+cdet in 0 {cdet}
 cload out 0 10p
 rload out 0 1meg
 
