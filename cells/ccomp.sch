@@ -14,10 +14,9 @@ T {about 2.0 pF, 14 pF at k = 8.
 Top plate on out. The bottom plate,
 with the larger parasitic, goes to the
 switch, where an off unit hides it.} 40 -25 0 0 0.2 0.2 {}
-T {about 0.4 kOhm at slow_cold. The zero
-near 200 MHz sits above the crossover and
-adds lead there. Small, so an off unit loads
-out with a few fF of junction.} 40 215 0 0 0.2 0.2 {}
+T {180 Ohm at slow_cold, so the zero near 450 MHz
+sits well above the 80 MHz crossover. Small, so an
+off unit loads out with about 1 fF of junction.} 40 215 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -500 -300 0 0 {name=p1 lab=out}
 C {devices/ipin.sym} -500 -260 0 0 {name=p2 lab=en1}
 C {devices/ipin.sym} -500 -220 0 0 {name=p3 lab=en2}
