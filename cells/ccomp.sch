@@ -14,9 +14,11 @@ T {about 2.0 pF, 14 pF at k = 8.
 Top plate on out. The bottom plate,
 with the larger parasitic, goes to the
 switch, where an off unit hides it.} 40 -25 0 0 0.2 0.2 {}
-T {180 Ohm at slow_cold, so the zero near 450 MHz
-sits well above the 80 MHz crossover. Small, so an
-off unit loads out with about 1 fF of junction.} 40 215 0 0 0.2 0.2 {}
+T {355 Ohm at slow_cold, so the zero near 220 MHz
+adds lead at the 80 MHz crossover and keeps 17 dB
+of gain margin. Narrow, because an off switch leaks
+29 nS at fast_hot, which loads out at k = 1 through
+the unit, and a longer channel leaks more here.} 40 215 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -500 -300 0 0 {name=p1 lab=out}
 C {devices/ipin.sym} -500 -260 0 0 {name=p2 lab=en1}
 C {devices/ipin.sym} -500 -220 0 0 {name=p3 lab=en2}
@@ -66,8 +68,8 @@ C {devices/lab_pin.sym} 600 -60 0 0 {name=l1 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 600 60 0 0 {name=l2 sig_type=std_logic lab=b1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 200 0 0 {name=s1
 l=0.13u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -81,8 +83,8 @@ C {devices/lab_pin.sym} 900 -60 0 0 {name=l7 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 900 60 0 0 {name=l8 sig_type=std_logic lab=b2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 200 0 0 {name=s2
 l=0.13u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -96,8 +98,8 @@ C {devices/lab_pin.sym} 1200 -60 0 0 {name=l13 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1200 60 0 0 {name=l14 sig_type=std_logic lab=b3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 200 0 0 {name=s3
 l=0.13u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -111,8 +113,8 @@ C {devices/lab_pin.sym} 1500 -60 0 0 {name=l19 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1500 60 0 0 {name=l20 sig_type=std_logic lab=b4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 200 0 0 {name=s4
 l=0.13u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -126,8 +128,8 @@ C {devices/lab_pin.sym} 1800 -60 0 0 {name=l25 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1800 60 0 0 {name=l26 sig_type=std_logic lab=b5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 200 0 0 {name=s5
 l=0.13u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -141,8 +143,8 @@ C {devices/lab_pin.sym} 2100 -60 0 0 {name=l31 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2100 60 0 0 {name=l32 sig_type=std_logic lab=b6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 200 0 0 {name=s6
 l=0.13u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -156,8 +158,8 @@ C {devices/lab_pin.sym} 2400 -60 0 0 {name=l37 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2400 60 0 0 {name=l38 sig_type=std_logic lab=b7}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 200 0 0 {name=s7
 l=0.13u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
