@@ -6,14 +6,14 @@ S {}
 E {}
 T {CSA loop compensation} -500 -600 0 0 0.6 0.6 {layer=4}
 T {The CSA's dominant pole grows with the slices that are on, so its
-damping falls as k rises. Each slice from 1 to 7 switches in its own
-unit from out to vss, which holds the loop margin at k = 8 with an open
-input. Slice 0 is on at every setting and has no unit, so k = 1 keeps
-its rise.} -80 -470 0 0 0.25 0.25 {}
-T {about 2.0 pF, 14 pF at k = 8.
-Top plate on out. The bottom plate,
-with the larger parasitic, goes to the
-switch, where an off unit hides it.} 40 -25 0 0 0.2 0.2 {}
+damping falls as k rises (Slice-Based Analog Design, Section V-A-2).
+Slices 1 to 7 each switch in a unit from out to vss, which holds the
+loop margin at k = 8 with an open input. en0 is high at every k, so
+slice 0 has no unit and k = 1 keeps its rise.} -80 -470 0 0 0.25 0.25 {}
+T {about 2.0 pF, 14 pF at k = 8. The bottom
+plate, with the larger parasitic, is placed on
+the switch, which shorts the parasitic while on
+and puts the unit in series with it while off.} 40 -25 0 0 0.2 0.2 {}
 T {355 Ohm at slow_cold, so the zero near 220 MHz
 adds lead at the 80 MHz crossover and keeps 17 dB
 of gain margin. Narrow, because an off switch leaks
