@@ -198,6 +198,8 @@ def main():
     # shaper and buffer
     shaper_run = block("shaper", {"vcsa_op": vcsa_op})
     keep("c_shaper_load", need(shaper_run, ["c_load"], "shaper")[0], "benches/model/shaper.sp ac at 10 kHz")
+    comp = block("ccomp", {"vout_op": vcsa_op})
+    keep("c_comp_unit", need(comp, ["c_comp"], "ccomp")[0], "benches/model/ccomp.sp ac at 1 MHz, one unit on against off")
     transfer = [plot for plot in read_raw(WORK / "shaper_ac.raw") if plot.find("v(out)")]
     if len(transfer) != 1:
         fail("shaper_ac.raw holds no single transfer")

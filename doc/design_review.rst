@@ -311,3 +311,43 @@ mismatch and the shaper loop were not run.
      - margin, as M1
      - The whole run quotes the 1 pC row beside the full-scale rows.
      - ``gain_change`` and ``gain_change_full`` in the whole run.
+
+Review of the built channel
+---------------------------
+
+Findings D1 to D6 come from a review of the channel as built to the
+specification, which ran its decks with supply ripple, an unbonded input,
+detector leakage, a hit rate and the other charges and feedback codes (Design
+review of the channel plan, section Review of the built channel). No row of the
+specification caught them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Detector leakage out of ``in`` rails the CSA above about 0.2 nA, and a
+       4 fC peak is 63% low at 200 pA and 96% low at 1 nA, while the output
+       baseline shows nothing.
+     - the channel fails on a DC-coupled detector
+     - *open*. The leakage compensation stage (``lcomp``) that carries 0 to
+       100 nA is the next part of the work, with its own rows.
+     - Leakage rows of the compensation stage, when built.
+   * - D3
+     - The shaped pulse comes back within 1% only after 10.75 us, and 4 fC
+       hits at 20 kHz move the baseline by 5.85% of a hit after 30 hits.
+     - pile-up at ordinary rates
+     - *open*. Pole-zero cancellation or a baseline restorer is designed
+       together with the leakage compensation stage, with a ``rate`` row.
+     - ``rate`` row of the leakage compensation stage, when built.
+   * - D5
+     - Device area 0.633 mm^2 before routing, 97% of it cap_cmim.
+     - not usable many times on a chip
+     - *open*. Drawing the back end, with shared bias generation and smaller
+       shaper capacitors, is later work with a target of 0.25 mm^2.
+     - Area of the drawn channel, when drawn.

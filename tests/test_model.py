@@ -23,7 +23,7 @@ def ideal_parameters(points_per_decade=100, top=1e8):
         "corner": "test",
         "c_detector": 10e-12, "gm_slice": 1e3, "cgg_slice": 0.25e-12, "c_in_off": 0.0, "c_in_wire": 0.0,
         "c_io_wire": 0.0, "c_fp_slice": 0.0, "c_fold_slice": 1e-15, "gm_cascode": 1e3,
-        "c_out_slice": 0.0, "c_out_wire": 0.0, "c_shaper_load": 50e-12, "open_loop_gain": 1e12,
+        "c_out_slice": 0.0, "c_out_wire": 0.0, "c_shaper_load": 50e-12, "c_comp_unit": 0.0, "open_loop_gain": 1e12,
         "series_white": 1e-17, "series_flicker": 0.0, "parallel_white": 0.0, "parallel_flicker": 0.0,
         "chain_reference": 1e-16, "chain_noise_exponent": 1.0, "mismatch_white_sigma": 0.02, "gradient_per_m": 0.0,
         "slice_pitch": 41e-6, "step_volts": 0.01, "thermal_voltage": 0.025852,
@@ -123,6 +123,15 @@ def test_dominant_pole_first_order():
     print(f"pole {pole / 2 / np.pi / 1e6:.3f} MHz, |L| there {abs(response[0]):.4f}")
     assert abs(response[0]) == pytest.approx(1 / math.sqrt(2), rel=0.01)
     assert model.damping(p, 8, 1) > 10
+
+
+def test_compensation_loads_every_slice_after_the_first():
+    p = ideal_parameters()
+    plain = [model.load_capacitance(p, k) for k in (1, 8)]
+    p["c_comp_unit"] = 2e-12
+    loaded = [model.load_capacitance(p, k) for k in (1, 8)]
+    assert loaded[0] == pytest.approx(plain[0])
+    assert loaded[1] - plain[1] == pytest.approx(14e-12)
 
 
 def test_damping_falls_with_k():

@@ -18,7 +18,7 @@ SETTINGS_CF = range(1, 9)
 SCALARS = {
     "c_detector": "F", "gm_slice": "S", "cgg_slice": "F", "c_in_off": "F", "c_in_wire": "F",
     "c_io_wire": "F", "c_fp_slice": "F", "c_fold_slice": "F", "gm_cascode": "S",
-    "c_out_slice": "F", "c_out_wire": "F", "c_shaper_load": "F", "open_loop_gain": "",
+    "c_out_slice": "F", "c_out_wire": "F", "c_shaper_load": "F", "c_comp_unit": "F", "open_loop_gain": "",
     "series_white": "V^2/Hz", "series_flicker": "V^2", "parallel_white": "A^2/Hz",
     "parallel_flicker": "A^2", "chain_reference": "A", "chain_noise_exponent": "", "mismatch_white_sigma": "",
     "gradient_per_m": "1/m", "slice_pitch": "m", "step_volts": "V", "thermal_voltage": "V",
@@ -114,8 +114,11 @@ def static_attenuation(p, k, cf, gain=None):
 # CSA loop: dominant pole and damping (Slice-Based Analog Design, Section V-A-2)
 
 def load_capacitance(p, k):
-    """C_L(k) = k C_Lcsa + C_Lbuf, where the shaper's input and the out trunk are the fixed part."""
-    return k * p["c_out_slice"] + p["c_out_wire"] + p["c_shaper_load"]
+    """C_L(k) = k C_Lcsa + C_Lbuf, where the shaper's input and the out trunk are the fixed part.
+
+    The loop compensation adds a unit for each slice on after the first.
+    """
+    return k * p["c_out_slice"] + (k - 1) * p["c_comp_unit"] + p["c_out_wire"] + p["c_shaper_load"]
 
 
 def dominant_pole(p, k, cf):
