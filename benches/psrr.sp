@@ -9,6 +9,7 @@ op
 
 * output peak per electron, as in the enc bench
 tran 2n 4u
+set pulse = $curplot
 let base = 99
 let low = 99
 meas tran base find v(out) at=0.99u
@@ -56,10 +57,10 @@ if measured = 0
 end
 
 * ripple of 1 mV and white supply noise of 10 nV/rtHz, in electrons
-let valid = tran1.settled & tran1.measured & measured
+let valid = {$pulse}.settled & {$pulse}.measured & measured
 if valid = 1
-  let e_per_mv = 1m*worst/tran1.volts_per_electron
-  let enc_supply_e = 10n*sqrt(band)/tran1.volts_per_electron
+  let e_per_mv = 1m*worst/{$pulse}.volts_per_electron
+  let enc_supply_e = 10n*sqrt(band)/{$pulse}.volts_per_electron
   print e_per_mv worst_hz enc_supply_e
 end
 .endc
