@@ -46,15 +46,17 @@ T {5 uA} 150 1575 0 0 0.2 0.2 {}
 T {5 uA} 650 1575 0 0 0.2 0.2 {}
 T {5 uA, one finger of mp0} 1150 1575 0 0 0.2 0.2 {}
 T {shaper reference} 1520 1220 0 0 0.4 0.4 {layer=4}
-T {vref is 0.22 V below vdd. Its noise passes the OTA at a gain near one
-below the CR corner, so the line is filtered near 180 Hz, below the 1
-kHz edge of the noise band.} 1520 1250 0 0 0.25 0.25 {}
-T {44 kOhm} 1720 1455 0 0 0.2 0.2 {}
-T {5 uA} 1750 1575 0 0 0.2 0.2 {}
+T {The bench current flows through rref into mn0, so the iref pin sits
+0.38 V above the mirror gates. vref is that pin voltage filtered to vss.
+Nothing between vdd and vref carries a signal current, and the VGS of
+mn0 follows the buffer follower's over process and temperature. Its
+noise passes the OTA at a gain near 1.25 below the CR corner, so the line
+is filtered near 180 Hz, below the 1 kHz edge of the noise band.} 1520 1250 0 0 0.25 0.25 {}
+T {38 kOhm, wide for matching} 1720 1455 0 0 0.2 0.2 {}
 T {10 MOhm} 2220 1575 0 0 0.2 0.2 {}
 T {twelve make 88 pF} 3770 1575 0 0 0.2 0.2 {}
 N 0 120 70 120 {lab=vss}
-N 0 90 0 60 {lab=iref}
+N 0 90 0 60 {lab=ig}
 N 0 150 0 180 {lab=vss}
 N 500 0 570 0 {lab=vdd}
 N 500 120 570 120 {lab=vss}
@@ -152,26 +154,23 @@ N 500 1630 500 1660 {lab=ibb}
 N 1000 1600 1070 1600 {lab=vdd}
 N 1000 1570 1000 1540 {lab=vdd}
 N 1000 1630 1000 1660 {lab=ibr}
-N 1600 1600 1670 1600 {lab=vss}
-N 1600 1450 1600 1420 {lab=vdd}
-N 1600 1510 1600 1540 {lab=rdiv}
-N 1600 1540 1600 1570 {lab=rdiv}
-N 1600 1630 1600 1660 {lab=vss}
-N 2100 1570 2100 1540 {lab=rdiv}
+N 1600 1450 1600 1420 {lab=iref}
+N 1600 1510 1600 1540 {lab=ig}
+N 2100 1570 2100 1540 {lab=iref}
 N 2100 1630 2100 1660 {lab=vref}
-N 2550 1570 2550 1540 {lab=vdd}
-N 2650 1570 2650 1540 {lab=vdd}
-N 2750 1570 2750 1540 {lab=vdd}
-N 2850 1570 2850 1540 {lab=vdd}
-N 2950 1570 2950 1540 {lab=vdd}
-N 3050 1570 3050 1540 {lab=vdd}
-N 3150 1570 3150 1540 {lab=vdd}
-N 3250 1570 3250 1540 {lab=vdd}
-N 3350 1570 3350 1540 {lab=vdd}
-N 3450 1570 3450 1540 {lab=vdd}
-N 3550 1570 3550 1540 {lab=vdd}
-N 3650 1570 3650 1540 {lab=vdd}
-N 2510 1540 3650 1540 {lab=vdd}
+N 2550 1570 2550 1540 {lab=vss}
+N 2650 1570 2650 1540 {lab=vss}
+N 2750 1570 2750 1540 {lab=vss}
+N 2850 1570 2850 1540 {lab=vss}
+N 2950 1570 2950 1540 {lab=vss}
+N 3050 1570 3050 1540 {lab=vss}
+N 3150 1570 3150 1540 {lab=vss}
+N 3250 1570 3250 1540 {lab=vss}
+N 3350 1570 3350 1540 {lab=vss}
+N 3450 1570 3450 1540 {lab=vss}
+N 3550 1570 3550 1540 {lab=vss}
+N 3650 1570 3650 1540 {lab=vss}
+N 2510 1540 3650 1540 {lab=vss}
 N 2550 1630 2550 1660 {lab=vref}
 N 2650 1630 2650 1660 {lab=vref}
 N 2750 1630 2750 1660 {lab=vref}
@@ -204,9 +203,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -40 120 0 0 {name=l1 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} -40 120 0 0 {name=l1 sig_type=std_logic lab=ig}
 C {devices/lab_pin.sym} 70 120 2 0 {name=l2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 0 60 0 0 {name=l3 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 0 60 0 0 {name=l3 sig_type=std_logic lab=ig}
 C {devices/lab_pin.sym} 0 180 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=mp0
 l=2u
@@ -226,7 +225,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 120 0 0 {name=l7 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 460 120 0 0 {name=l7 sig_type=std_logic lab=ig}
 C {devices/lab_pin.sym} 570 120 2 0 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 -60 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 60 0 0 {name=l10 sig_type=std_logic lab=pref}
@@ -258,7 +257,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 120 0 0 {name=l14 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1060 120 0 0 {name=l14 sig_type=std_logic lab=ig}
 C {devices/lab_pin.sym} 1170 120 2 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -180 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 -60 0 0 {name=l17 sig_type=std_logic lab=fsrc}
@@ -304,7 +303,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3160 120 0 0 {name=l26 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 3160 120 0 0 {name=l26 sig_type=std_logic lab=ig}
 C {devices/lab_pin.sym} 3270 120 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3200 -60 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3200 60 0 0 {name=l29 sig_type=std_logic lab=cdio}
@@ -451,27 +450,16 @@ C {devices/lab_pin.sym} 1070 1600 2 0 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 1540 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 1660 0 0 {name=l71 sig_type=std_logic lab=ibr}
 C {sg13g2_pr/rppd.sym} 1600 1480 0 0 {name=rref
-w=0.5u
-l=84.6u
+w=2u
+l=293u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1600 0 0 {name=mn4
-l=2u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1560 1600 0 0 {name=l72 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 1670 1600 2 0 {name=l73 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1600 1420 0 0 {name=l74 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1600 1540 0 0 {name=l75 sig_type=std_logic lab=rdiv}
-C {devices/lab_pin.sym} 1600 1660 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 1420 0 0 {name=l74 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1600 1540 0 0 {name=l75 sig_type=std_logic lab=ig}
 C {sg13g2_pr/rhigh.sym} 2100 1600 0 0 {name=rfr
 w=0.5u
 l=3680u
@@ -481,7 +469,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 2100 1540 0 0 {name=l77 sig_type=std_logic lab=rdiv}
+C {devices/lab_pin.sym} 2100 1540 0 0 {name=l77 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 2100 1660 0 0 {name=l78 sig_type=std_logic lab=vref}
 C {sg13g2_pr/cap_cmim.sym} 2550 1600 2 1 {name=cfr1 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2650 1600 2 1 {name=cfr2 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
@@ -495,7 +483,7 @@ C {sg13g2_pr/cap_cmim.sym} 3350 1600 2 1 {name=cfr9 model=cap_cmim w=70u l=70u m
 C {sg13g2_pr/cap_cmim.sym} 3450 1600 2 1 {name=cfr10 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3550 1600 2 1 {name=cfr11 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3650 1600 2 1 {name=cfr12 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2510 1540 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2510 1540 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2510 1660 0 0 {name=l80 sig_type=std_logic lab=vref}
 N 1850 170 1850 140 {lab=vdd}
 N 1850 230 1850 260 {lab=vbp}

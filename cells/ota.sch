@@ -43,6 +43,12 @@ and -20 C.} 1840 550 0 0 0.25 0.25 {}
 T {m5 at 1/10} 2050 695 0 0 0.2 0.2 {}
 T {one finger of mz, 6 to 7 times the density of m5} 2050 815 0 0 0.2 0.2 {}
 T {copy of the bias input} 2050 935 0 0 0.2 0.2 {}
+T {output level shift} -80 700 0 0 0.4 0.4 {layer=4}
+T {rx holds the summing node at vref and lifts the output by vref R2/rx,
+so the input pair sits 0.17 V lower than the output rest level and keeps
+its drain margin at 1.14 V.} -80 730 0 0 0.25 0.25 {}
+T {four times R2 of the shaper network,
+same segments, G = 1.25} 120 875 0 0 0.2 0.2 {}
 N 1900 720 1900 780 {lab=rep}
 N 1900 840 1900 900 {lab=rz}
 N 1900 960 1900 990 {lab=vss}
@@ -255,3 +261,16 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1860 930 0 0 {name=l49 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1970 930 2 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 990 0 0 {name=l51 sig_type=std_logic lab=vss}
+N 0 850 0 820 {lab=inn}
+N 0 910 0 940 {lab=vss}
+C {sg13g2_pr/rsil.sym} 0 880 0 0 {name=rx
+w=0.5u
+l=888u
+model=rsil
+body=vss
+spiceprefix=X
+b=19
+m=1
+}
+C {devices/lab_pin.sym} 0 820 0 0 {name=l60 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 0 940 0 0 {name=l61 sig_type=std_logic lab=vss}
