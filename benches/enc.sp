@@ -7,9 +7,20 @@
 set num_threads=1
 op
 tran 2n 4u
+let base = 99
+let low = 99
 meas tran base find v(out) at=0.99u
 meas tran low min v(out) from=1u to=4u
+if (base gt 9) | (low gt 9)
+  echo "a transient measure failed"
+end
 let volts_per_electron = (base - low)/(injected/1.602176634e-19)
+
+* output rest level just before the pulse
+if base lt 9
+  let baseline_v = base
+  print baseline_v
+end
 
 * keep the pulse and the spectra for woodstack.enc
 let charge = 0*time + injected
