@@ -369,6 +369,52 @@ placement keeps k = 1 within 0.1% of the gradient-free figures, and plain order
 moves it by 0.7% in ENC and 0.017 points in gain. On the first-landing slices
 the same run gave 424.5 against 427.1 e- at k = 1.
 
+## Loop compensation for an open input
+
+The CSA's dominant pole grows with the slices that are on, so the loop loses
+damping as k rises (Slice-Based Analog Design, Section V-A-2). With 0.5 pF on
+the input (an unbonded pad) the loop kept 38.1 deg at slow_cold, k = 8,
+CF = 8 pF, and 46.0 deg with 3 pF. The ccomp cell switches a 2.0 pF cap_cmim
+from the CSA output to vss for each of slices 1 to 7, through an NMOS switch
+on that slice's en. Slice 0 has no unit, because en0 is the slice kept on at
+k = 1, so k = 1 keeps its rise within 0.01%. Any other single slice on carries
+its own unit. At k = 8 the output carries 14 pF more, and the crossover at
+slow_cold with 0.5 pF falls from 163 to 80 MHz.
+
+The 2 um switch is 355 Ohm at slow_cold, and its zero near 220 MHz adds lead
+at the crossover while leaving 17.6 dB of gain margin. An off switch conducts
+29 nS at fast_hot, which loads the CSA output at k = 1 through its unit. The
+switch is therefore narrow and at the shortest channel, because a longer
+channel leaks more here (threshold 0.19 V at 0.5 um against 0.37 V at
+0.13 um, fast_hot). The seven units take 0.0093 mm^2.
+
+Sizing runs, copies of the `loop` run at slow_cold, cdet = 0.5 pF, k = 8,
+CF = 8 pF, extracted array:
+
+| Unit, switch | Margin (deg) | Crossover (MHz) | Gain margin (dB) |
+|---|---|---|---|
+| none | 38.1 | 163 | |
+| 1.5 pF, 4 um | 65.8 | 89 | |
+| 2.0 pF, 8 um | 68.7 | 77 | |
+| 2.0 pF, 4 um | 71.7 | 78 | 19.0 |
+| 2.0 pF, 2 um (built) | 77.4 | 80 | 17.6 |
+| 2.0 pF, 1 um | 83.3 | 93 | 14.1 |
+
+From `signoff sim signoff/woodstack.toml loop --corner tt,slow_cold,fast_hot`
+with cdet at 0.5, 3 and 10 pF, extracted array, worst over k = 1 to 8 at
+CF = 8 pF (deg), before the shaper and reference changes below:
+
+| Detector | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 0.5 pF | 81.4 | 77.4 | 82.5 |
+| 3 pF | 85.4 | 80.6 | 86.7 |
+| 10 pF | 97.1 | 92.3 | 97.5 |
+
+The loop bench breaks the loop with both injections in one deck. It skips the
+separate `op`, because each `ac` solves its own operating point, and it
+sweeps from 100 kHz, since the lowest crossover is near 2 MHz. Each run takes
+about 6 s. Any bench takes a detector of your own with `--at cdet=3p`.
+
 ## Crossings
 
 `make crossings` runs every row at the 25 crossings of crossings/crossings.toml.
