@@ -34,13 +34,16 @@ T {one MI finger} 1290 135 0 0 0.2 0.2 {}
 T {feedback chain, source on in} 1700 -700 0 0 0.4 0.4 {layer=4}
 T {W/L 0.0015 in all} 1810 -505 0 0 0.2 0.2 {}
 T {level shift} 2300 -700 0 0 0.4 0.4 {layer=4}
-T {out sits 75 mV above the chain's upper end to keep ML
+T {out sits about 75 mV above the chain's upper end to keep ML
 saturated at fast_hot. The sink current comes from out through
 the slices that are on, so it is kept small against ML's 21 uA,
-or one slice alone at k = 1 runs MF out of headroom.} 2300 -670 0 0 0.25 0.25 {}
-T {30 kOhm, tracks the locked corners
-within 3%} 2400 -25 0 0 0.2 0.2 {}
-T {2.5 uA from the ML line} 2470 140 0 0 0.2 0.2 {}
+or one slice alone at k = 1 runs MF out of headroom.
+mls sits near triode at fast_hot, and its drain conductance loads
+out through rls. At k = 1 it lowered the CSA's open-loop gain and
+the charge gain, so the sink is narrow and rls is large.} 2300 -670 0 0 0.25 0.25 {}
+T {115 kOhm in 20 legs, 60 mV cold,
+77 mV hot} 2400 -25 0 0 0.2 0.2 {}
+T {0.67 uA from the ML line} 2470 140 0 0 0.2 0.2 {}
 N 0 -30 0 -60 {lab=ib}
 N 0 30 0 60 {lab=vss}
 N 0 0 70 0 {lab=vss}
@@ -716,18 +719,18 @@ C {devices/lab_pin.sym} 1720 660 0 0 {name=l166 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1790 600 2 0 {name=l167 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 2380 0 0 0 {name=rls
 w=0.5u
-l=2140u
+l=410u
 model=rsil
 body=vss
 spiceprefix=X
-b=0
+b=19
 m=1
 }
 C {devices/lab_pin.sym} 2380 -60 0 0 {name=l168 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2380 60 0 0 {name=l169 sig_type=std_logic lab=ols}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 120 0 0 {name=mls
 l=6u
-w=6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos

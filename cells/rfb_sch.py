@@ -42,9 +42,9 @@ class Sheet:
         if note:
             self.text(note, x + 110, y - 25, 0.2)
 
-    def rsil(self, name, x, y, p, m, w, l, note):
+    def rsil(self, name, x, y, p, m, w, l, note, bends=0):
         self.parts.append(f"C {{sg13g2_pr/rsil.sym}} {x} {y} 0 0 {{name={name}\nw={w}\nl={l}\nmodel=rsil\n"
-                          f"body=vss\nspiceprefix=X\nb=0\nm=1\n}}")
+                          f"body=vss\nspiceprefix=X\nb={bends}\nm=1\n}}")
         self.wires.append(f"N {x} {y - 30} {x} {y - 60} {{lab={p}}}")
         self.wires.append(f"N {x} {y + 30} {x} {y + 60} {{lab={m}}}")
         self.label(x, y - 60, p)
@@ -114,10 +114,11 @@ def schematic():
 
     # level shift
     sheet.title("level shift", 2300, -700)
-    sheet.text("out sits 75 mV above the chain's upper end to keep ML\nsaturated at fast_hot. The sink current comes from out through\nthe slices that are on, so it is kept small against ML's 21 uA,\nor one slice alone at k = 1 runs MF out of headroom.", 2300, -670)
-    sheet.rsil("rls", 2380, 0, "out", "ols", "0.5u", "2140u", "30 kOhm, tracks the locked corners\nwithin 3%")
-    sheet.mos("nmos", "mls", 2360, 120, "ols", "vbn", "vss", "vss", "6u", "6u", 1)
-    sheet.text("2.5 uA from the ML line", 2470, 140, 0.2)
+    sheet.text("out sits about 75 mV above the chain's upper end to keep ML\nsaturated at fast_hot. The sink current comes from out through\nthe slices that are on, so it is kept small against ML's 21 uA,\nor one slice alone at k = 1 runs MF out of headroom.\n"
+               "mls sits near triode at fast_hot, and its drain conductance loads\nout through rls. At k = 1 it lowered the CSA's open-loop gain and\nthe charge gain, so the sink is narrow and rls is large.", 2300, -670)
+    sheet.rsil("rls", 2380, 0, "out", "ols", "0.5u", "410u", "115 kOhm in 20 legs, 60 mV cold,\n77 mV hot", bends=19)
+    sheet.mos("nmos", "mls", 2360, 120, "ols", "vbn", "vss", "vss", "2u", "6u", 1)
+    sheet.text("0.67 uA from the ML line", 2470, 140, 0.2)
 
     pins = [f"C {{devices/{kind}.sym}} -500 {-400 + 40 * n} 0 0 {{name=p{n + 1} lab={net}}}"
             for n, (kind, net) in enumerate(PINS)]
