@@ -41,8 +41,8 @@ or one slice alone at k = 1 runs MF out of headroom.
 mls sits near triode at fast_hot, and its drain conductance loads
 out through rls. At k = 1 it lowered the CSA's open-loop gain and
 the charge gain, so the sink is narrow and rls is large.} 2300 -670 0 0 0.25 0.25 {}
-T {115 kOhm in 20 legs, 60 mV cold,
-77 mV hot} 2400 -25 0 0 0.2 0.2 {}
+T {115 kOhm in 20 legs, 68 mV cold,
+77 mV at tt and hot} 2400 -25 0 0 0.2 0.2 {}
 T {0.67 uA from the ML line} 2470 140 0 0 0.2 0.2 {}
 N 0 -30 0 -60 {lab=ib}
 N 0 30 0 60 {lab=vss}

@@ -116,7 +116,7 @@ def schematic():
     sheet.title("level shift", 2300, -700)
     sheet.text("out sits about 75 mV above the chain's upper end to keep ML\nsaturated at fast_hot. The sink current comes from out through\nthe slices that are on, so it is kept small against ML's 21 uA,\nor one slice alone at k = 1 runs MF out of headroom.\n"
                "mls sits near triode at fast_hot, and its drain conductance loads\nout through rls. At k = 1 it lowered the CSA's open-loop gain and\nthe charge gain, so the sink is narrow and rls is large.", 2300, -670)
-    sheet.rsil("rls", 2380, 0, "out", "ols", "0.5u", "410u", "115 kOhm in 20 legs, 60 mV cold,\n77 mV hot", bends=19)
+    sheet.rsil("rls", 2380, 0, "out", "ols", "0.5u", "410u", "115 kOhm in 20 legs, 68 mV cold,\n77 mV at tt and hot", bends=19)
     sheet.mos("nmos", "mls", 2360, 120, "ols", "vbn", "vss", "vss", "2u", "6u", 1)
     sheet.text("0.67 uA from the ML line", 2470, 140, 0.2)
 
