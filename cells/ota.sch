@@ -269,7 +269,7 @@ l=888u
 model=rsil
 body=vss
 spiceprefix=X
-b=59
+b=39
 m=1
 }
 C {devices/lab_pin.sym} 0 820 0 0 {name=l60 sig_type=std_logic lab=inn}
