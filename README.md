@@ -30,8 +30,8 @@ The output pulse is negative-going from a baseline near 0.66 V. Full scale is
 |---|---|---|
 | in | input | detector node, at the VGS of the input devices (0.16 to 0.34 V) |
 | out | output | shaped pulse through R4; the load (10 pF and 1 MOhm to vss) is part of the last pole |
-| iref | input | 10 uA reference current sunk by the channel |
-| en[7:0] | input | slice enables, 1.2 V CMOS, k = number of ones; all low powers the CSA down |
+| iref | input | 10 uA reference current sunk by the channel; the pin sits at the shaper reference, 0.59 to 0.78 V |
+| en[7:0] | input | slice enables, 1.2 V CMOS, k = number of ones; keep en0 high and turn on en1 upward, because en1 to en7 also switch the CSA's loop compensation; all low powers the CSA down |
 | cf[2:0] | input | CF = (1 + cf) pF |
 | vdd, vss | supply | 1.14 to 1.26 V, -20 to 85 C |
 

@@ -15,8 +15,8 @@ against noise and charge range against gain.
 |---|---|---|
 | in | input | detector node, at the VGS of the input devices (0.16 to 0.34 V) |
 | out | output | shaped pulse, for a load of 10 pF and 1 MOhm to vss |
-| iref | input | 10 uA reference current sunk by the channel |
-| en[7:0] | input | slice enables, 1.2 V CMOS, k is the number of ones; all low powers the CSA down |
+| iref | input | 10 uA reference current sunk by the channel; the pin sits at the shaper reference, 0.59 to 0.78 V |
+| en[7:0] | input | slice enables, 1.2 V CMOS, k is the number of ones; keep en0 high and turn on en1 upward, because en1 to en7 also switch the CSA's loop compensation; all low powers the CSA down |
 | cf[2:0] | input | CF = (1 + cf) pF |
 | vdd, vss | supply | 1.2 V nominal |
 
