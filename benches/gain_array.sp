@@ -6,6 +6,7 @@
 .include build/netlist/fbank.spice
 .include build/netlist/rfb.spice
 .include build/netlist/ccomp.spice
+.include build/netlist/vcg_balance.spice
 .include build/netlist/ota.spice
 .include build/netlist/shaper_net.spice
 .include build/netlist/buffer.spice

@@ -23,7 +23,7 @@ GRADIENT = 0.005
 MAGIC_LOG = ROOT / "build/layout/magic.log"
 
 SETTINGS = [1, 2, 4, 8]
-LEAVES = ["bias", "fbank", "rfb", "ccomp", "ota", "shaper_net", "buffer"]
+LEAVES = ["bias", "fbank", "rfb", "ccomp", "vcg_balance", "ota", "shaper_net", "buffer"]
 LEVELS = ["csa", "shaper", "woodstack"]
 
 

@@ -13,6 +13,7 @@ iinj 0 x dc 0 ac 0
 xfbank in x cf0 cf1 cf2 vdd 0 fbank
 xrfb in x ibr vbn en0 en1 en2 en3 en4 en5 en6 en7 cf0 cf1 cf2 vdd 0 rfb
 xcomp x en1 en2 en3 en4 en5 en6 en7 0 ccomp
+xbalance vcg en1 en2 en3 en4 en5 en6 en7 0 vcg_balance
 xshaper x rc ibo vref vdd 0 shaper
 xbuffer rc out ibb vdd 0 buffer
 

@@ -200,3 +200,11 @@ C {sg13g2_pr/cap_cmim.sym} 3800 0 0 0 {name=cog model=cap_cmim w=111.8u l=111.8u
 C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=coh model=cap_cmim w=111.8u l=111.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3160 -60 0 0 {name=l29 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3160 60 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {sized from gds of xmf over the degenerated
+gm of xms, so xms takes the follower's
+current change when vdd moves} 2020 -25 0 0 0.2 0.2 {}
+N 2000 -30 2000 -60 {lab=vdd}
+N 2000 30 2000 60 {lab=gs}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=cfv model=cap_cmim w=68u l=68u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -60 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2000 60 0 0 {name=l32 sig_type=std_logic lab=gs}
