@@ -278,7 +278,8 @@ T {supply rejection} 3000 -420 0 0 0.4 0.4 {layer=4}
 T {da follows vdd, and the gate-drain capacitance of xm1 carries it into the
 summing node. xcpa, xrpa and xcpb put a matching share of vdd onto inp,
 high-passed at the summing node's corner, (R2 || rx)(C1 + C2). The share
-follows Cgd of xm1 over C1 + C2, so resize xcpb and xcpa with C1 and C2.} 3000 -390 0 0 0.25 0.25 {}
+follows Cgd of xm1 over C1 + C2, so resize xcpb and xcpa with C1 and C2.
+Sized for C1 + C2 of 44.5 pF.} 3000 -390 0 0 0.25 0.25 {}
 T {13 pF to vss, xm4 then delivers the
 Miller current as vdd moves} 3020 -25 0 0 0.2 0.2 {}
 N 3000 -30 3000 -60 {lab=da}
@@ -286,18 +287,18 @@ N 3000 30 3000 60 {lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=cmd model=cap_cmim w=93u l=93u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 -60 0 0 {name=l62 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 3000 60 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {9 pF} 3320 -25 0 0 0.2 0.2 {}
+T {18 pF} 3320 -25 0 0 0.2 0.2 {}
 N 3300 -30 3300 -60 {lab=vdd}
 N 3300 30 3300 60 {lab=tap}
-C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=cpa model=cap_cmim w=77.5u l=77.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=cpa model=cap_cmim w=109.6u l=109.6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3300 -60 0 0 {name=l64 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3300 60 0 0 {name=l65 sig_type=std_logic lab=tap}
-T {420 kOhm, 4.2 us with xcpa and xcpb} 3620 -25 0 0 0.2 0.2 {}
+T {210 kOhm, 4.2 us with xcpa and xcpb} 3620 -25 0 0 0.2 0.2 {}
 N 3600 -30 3600 -60 {lab=tap}
 N 3600 30 3600 60 {lab=vss}
 C {sg13g2_pr/rhigh.sym} 3600 0 0 0 {name=rpa 
 w=0.5u
-l=154u
+l=77u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -306,9 +307,9 @@ m=1
 }
 C {devices/lab_pin.sym} 3600 -60 0 0 {name=l66 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 3600 60 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {1 pF} 3920 -25 0 0 0.2 0.2 {}
+T {2 pF} 3920 -25 0 0 0.2 0.2 {}
 N 3900 -30 3900 -60 {lab=tap}
 N 3900 30 3900 60 {lab=inp}
-C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=cpb model=cap_cmim w=25.75u l=25.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=cpb model=cap_cmim w=36.42u l=36.42u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3900 -60 0 0 {name=l68 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 3900 60 0 0 {name=l69 sig_type=std_logic lab=inp}
