@@ -369,6 +369,78 @@ placement keeps k = 1 within 0.1% of the gradient-free figures, and plain order
 moves it by 0.7% in ENC and 0.017 points in gain. On the first-landing slices
 the same run gave 424.5 against 427.1 e- at k = 1.
 
+## Supply rejection
+
+vref is the iref pin voltage filtered to vss, so nothing between vdd and the
+OTA's reference carries a signal. The rest of the channel meets vdd in three
+places, and each has its own cancellation. The figures below are the
+`supply_rejection` row (`psrr` bench, CF = 1 pF, extracted array), and the
+split comes from copies of the same deck with the bias and CSA, the OTA and
+the buffer each on a supply of its own.
+
+| Path | Mechanism | Remedy |
+|---|---|---|
+| CSA | vcg follows vdd, so the fold does, and MCI passes about 4% of it to MI's drain. MI's gate-drain capacitance carries that into in, in proportion to k. With vcg held still instead, MF's degenerated output conductance passes about four times as much, independent of k. | `vcg_balance` switches 0.55 pF from vcg to vss for each of slices 1 to 7, so vcg follows vdd fully at k = 1 and by about 0.8 at k = 8, where the two terms cancel. |
+| OTA | da follows vdd. The Miller current for fb comes out of the first stage, and xm1's gate-drain capacitance injects into the summing node. | xcmd (13 pF, da to vss) lets xm4 supply the Miller current. xcpa, xrpa and xcpb put a matching share of vdd onto inp, high-passed at the summing node's corner. |
+| Buffer | The follower's drain is on vdd (gm/gds about 29). | xcfv (7 pF, vdd to the sink gate) raises the sink current by the follower's change, above the 50 Hz corner of the gate filter. |
+
+rref is now 38 kOhm of rsil instead of rppd. rsil's process and temperature
+shifts cancel at the corners, so vref moves from 0.783 / 0.688 / 0.591 V to
+0.739 / 0.688 / 0.631 V (slow_cold / tt / fast_hot), and out rests at 0.618 V
+instead of 0.574 V at fast_hot. Linearity at fast_hot, k = 8 improves from
+0.822 to 0.676% FS, and slow_cold, which had the margin, moves from 0.110 to
+0.125% FS.
+
+Response in e-/mV, k = 8 / k = 1, at tt, slow_cold and fast_hot:
+
+| Path | Before | After |
+|---|---|---|
+| CSA, k = 8 | 318 / 215 / 397 | 25 / 94 / 117 |
+| OTA, k = 8 | 191 / 216 / 173 | 46 / 56 / 61 |
+| Buffer, k = 8 | 209 / 232 / 189 | 18 / 14 / 40 |
+| CSA, k = 1 | 37 / 121 / 48 | 38 / 123 / 59 |
+| OTA, k = 1 | 199 / 226 / 182 | 51 / 62 / 72 |
+| Buffer, k = 1 | 234 / 255 / 223 | 21 / 16 / 47 |
+| Channel, k = 8 | 356 / 290 / 434 | 51 / 137 / 88 |
+| Channel, k = 1 | 244 / 288 / 253 | 78 / 168 / 104 |
+
+The largest remaining term is the CSA at slow_cold, k = 1. It comes from
+the off slices' MF gates, whose sources float at 0.74 of vdd, so vbp follows
+vdd by 0.998 only and the one MF that is on passes the difference. The OTA
+term below 4 kHz is the class-AB coupling: xcab makes fb follow vdd by 0.71
+instead of the first stage's own share, and the first stage's gain of 26
+leaves the difference at its input.
+
+The OTA cancellation follows xm1's gate-drain capacitance over C1 + C2, and
+its corner is (R2 || rx)(C1 + C2), 4.2 us. If you scale R2 up and C1 and C2
+down by the same factor, the injected term grows by that factor while the
+corner stays, so xcpb and xcpa must grow by the factor and xrpa shrink by it.
+rx stays four times R2 as before.
+
+Three ways were tried, each on the what-if copies with the extracted array,
+with C1 at 52 pF:
+
+| Attempt | Change | k = 8 | k = 1 | Why it fell short |
+|---|---|---|---|---|
+| 1 | vcg filter split 0.82 to vdd and 0.18 to vss, with the OTA and buffer remedies | 51 / 99 / 104 | 287 / 381 / 205 | the MI term scales with k and the MF term does not, so a fixed split cancels at one k only |
+| 2 | vcg to vss with 4 pF from the ML line to vdd (interpolated from runs at 0 and 1.1 pF), or 1 pF from vbp to vss with vcg as before | ML line 132 / 186 / 192, vbp 141 / 46 / not run | ML line 216 / 110 / 254, vbp 229 / 306 / not run | the ML term has another frequency shape and also moves rfb's legs, and the vbp term is again independent of k |
+| 3 | per-slice switched units on vcg (`vcg_balance`) | 51 / 137 / 88 | 78 / 168 / 104 | met, worst frequency 168 kHz at slow_cold |
+
+The figures above were taken with C1 at 52 pF. With C1 at 26.2 pF (Gain
+change at every feedback code) C1 + C2 halved, and the channel read up to
+254.6 e-/mV at slow_cold, k = 1. xcpa and xcpb were doubled to 18 and 2 pF
+and xrpa halved to 210 kOhm, which keeps the 4.2 us corner. Copies of the
+psrr runs with the three parts scaled by 1.5, 1.75 and 2 gave a worst of 172,
+131 and 128 e-/mV. With the factor of 2, `signoff sim signoff/woodstack.toml
+psrr --corner tt,slow_cold,fast_hot` (extracted array) gives, in e-/mV at
+k = 8 / k = 1:
+
+| Corner | e-/mV | Worst frequency | ENC from 10 nV/rtHz on vdd (e-) |
+|---|---|---|---|
+| tt | 52.0 / 56.1 | 1 kHz / 14 kHz | 0.49 / 0.51 |
+| slow_cold | 69.0 / 91.6 | 211 / 237 kHz | 0.59 / 0.76 |
+| fast_hot | 128.0 / 110.2 | 200 / 47 kHz | 1.01 / 0.76 |
+
 ## Loop compensation for an open input
 
 The CSA's dominant pole grows with the slices that are on, so the loop loses
@@ -709,62 +781,6 @@ gate voltage and gate current until the chain cannot hold the CSA output, which
 rails at rest, and the channel then draws only 2.27 mW at tt. The pulse rows
 would show the slip (gain_norm 0.078 at tt, from the `pulse` bench on a patched
 copy), but the fault stays aimed at the power row and is listed as a miss.
-
-## Supply rejection
-
-vref is the iref pin voltage filtered to vss, so nothing between vdd and the
-OTA's reference carries a signal. The rest of the channel meets vdd in three
-places, and each has its own cancellation. The figures below are the
-`supply_rejection` row (`psrr` bench, CF = 1 pF, extracted array), and the
-split comes from copies of the same deck with the bias and CSA, the OTA and
-the buffer each on a supply of its own.
-
-| Path | Mechanism | Remedy |
-|---|---|---|
-| CSA | vcg follows vdd, so the fold does, and MCI passes about 4% of it to MI's drain. MI's gate-drain capacitance carries that into in, in proportion to k. With vcg held still instead, MF's degenerated output conductance passes about four times as much, independent of k. | `vcg_balance` switches 0.55 pF from vcg to vss for each of slices 1 to 7, so vcg follows vdd fully at k = 1 and by about 0.8 at k = 8, where the two terms cancel. |
-| OTA | da follows vdd. The Miller current for fb comes out of the first stage, and xm1's gate-drain capacitance injects into the summing node. | xcmd (13 pF, da to vss) lets xm4 supply the Miller current. xcpa, xrpa and xcpb put a matching share of vdd onto inp, high-passed at the summing node's corner. |
-| Buffer | The follower's drain is on vdd (gm/gds about 29). | xcfv (7 pF, vdd to the sink gate) raises the sink current by the follower's change, above the 50 Hz corner of the gate filter. |
-
-rref is now 38 kOhm of rsil instead of rppd. rsil's process and temperature
-shifts cancel at the corners, so vref moves from 0.783 / 0.688 / 0.591 V to
-0.739 / 0.688 / 0.631 V (slow_cold / tt / fast_hot), and out rests at 0.618 V
-instead of 0.574 V at fast_hot. Linearity at fast_hot, k = 8 improves from
-0.822 to 0.676% FS, and slow_cold, which had the margin, moves from 0.110 to
-0.125% FS.
-
-Response in e-/mV, k = 8 / k = 1, at tt, slow_cold and fast_hot:
-
-| Path | Before | After |
-|---|---|---|
-| CSA, k = 8 | 318 / 215 / 397 | 25 / 94 / 117 |
-| OTA, k = 8 | 191 / 216 / 173 | 46 / 56 / 61 |
-| Buffer, k = 8 | 209 / 232 / 189 | 18 / 14 / 40 |
-| CSA, k = 1 | 37 / 121 / 48 | 38 / 123 / 59 |
-| OTA, k = 1 | 199 / 226 / 182 | 51 / 62 / 72 |
-| Buffer, k = 1 | 234 / 255 / 223 | 21 / 16 / 47 |
-| Channel, k = 8 | 356 / 290 / 434 | 51 / 137 / 88 |
-| Channel, k = 1 | 244 / 288 / 253 | 78 / 168 / 104 |
-
-The largest remaining term is the CSA at slow_cold, k = 1. It comes from
-the off slices' MF gates, whose sources float at 0.74 of vdd, so vbp follows
-vdd by 0.998 only and the one MF that is on passes the difference. The OTA
-term below 4 kHz is the class-AB coupling: xcab makes fb follow vdd by 0.71
-instead of the first stage's own share, and the first stage's gain of 26
-leaves the difference at its input.
-
-The OTA cancellation follows xm1's gate-drain capacitance over C1 + C2, and
-its corner is (R2 || rx)(C1 + C2), 4.2 us. If you scale R2 up and C1 and C2
-down by the same factor, the injected term grows by that factor while the
-corner stays, so xcpb and xcpa must grow by the factor and xrpa shrink by it.
-rx stays four times R2 as before.
-
-Three ways were tried, each on the what-if copies with the extracted array:
-
-| Attempt | Change | k = 8 | k = 1 | Why it fell short |
-|---|---|---|---|---|
-| 1 | vcg filter split 0.82 to vdd and 0.18 to vss, with the OTA and buffer remedies | 51 / 99 / 104 | 287 / 381 / 205 | the MI term scales with k and the MF term does not, so a fixed split cancels at one k only |
-| 2 | vcg to vss with 4 pF from the ML line to vdd (interpolated from runs at 0 and 1.1 pF), or 1 pF from vbp to vss with vcg as before | ML line 132 / 186 / 192, vbp 141 / 46 / not run | ML line 216 / 110 / 254, vbp 229 / 306 / not run | the ML term has another frequency shape and also moves rfb's legs, and the vbp term is again independent of k |
-| 3 | per-slice switched units on vcg (`vcg_balance`) | 51 / 137 / 88 | 78 / 168 / 104 | met, worst frequency 168 kHz at slow_cold |
 
 ## Design failures
 
