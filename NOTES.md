@@ -653,6 +653,48 @@ ss_114_cold_rwcs_cbcs. The case that these rows stand for, a 0.44 V CSA step at
 slow, cold transistors with cap_cmim 10% low, is the plain `linearity` row at
 those crossings, 0.359% and 0.412% FS.
 
+### Supply rejection, gain over k and open input at the crossings
+
+The shortest setting of each new row was run once at the 25 crossings on
+commit d822a44 (`signoff sim crossings/crossings.toml psrr --at k=8 --at cf=1`,
+`gain --at cf=1 --at charge=0.1p` and `loop --at cdet=0.5p --at k=8 --at cf=8`,
+each with the 25 crossings and `--samples 0`, slice array extracted, other
+blocks schematic):
+
+| Corner | supply_rejection, k = 8 (e-/mV) | gain change, CF = 1 pF, 0.1 pC (%) | CSA loop, 0.5 pF, k = 8 (deg) |
+|---|---|---|---|
+| ss_114_cold | 107.9 | 4.27 (missed) | 75.7 |
+| ss_114_cold_bcs | 149.0 | 6.23 (missed) | 74.7 |
+| ss_114_hot | 112.1 | 4.22 (missed) | 81.0 |
+| ss_114_hot_bcs | 65.2 | 6.08 (missed) | 79.8 |
+| ss_126_cold | 88.4 | 4.06 (missed) | 77.9 |
+| ss_126_cold_bcs | 103.7 | 5.92 (missed) | 76.8 |
+| ss_126_hot | 130.3 | 4.06 (missed) | 81.3 |
+| ss_126_hot_bcs | 90.0 | 5.84 (missed) | 80.1 |
+| ff_114_cold | 62.7 | 4.73 (missed) | 78.9 |
+| ff_114_cold_wcs | 65.6 | 3.65 (missed) | 79.8 |
+| ff_114_hot | 177.2 | 5.06 (missed) | 81.4 |
+| ff_114_hot_wcs | 232.3 | 3.84 (missed) | 82.4 |
+| ff_126_cold | 67.1 | 4.54 (missed) | 79.2 |
+| ff_126_cold_wcs | 63.7 | 3.44 (missed) | 80.1 |
+| ff_126_hot | 173.7 | 4.88 (missed) | 81.1 |
+| ff_126_hot_wcs | 220.0 | 3.72 (missed) | 82.1 |
+| fs_114_cold | 130.0 | 4.69 (missed) | 77.8 |
+| fs_114_hot | 98.8 | 5.08 (missed) | 81.5 |
+| fs_126_cold | 105.4 | 4.49 (missed) | 78.2 |
+| fs_126_hot | 116.1 | 4.76 (missed) | 81.3 |
+| sf_114_cold | 60.5 | 4.13 (missed) | 77.2 |
+| sf_114_hot | 188.4 | 4.20 (missed) | 81.6 |
+| sf_126_cold | 62.6 | 3.95 (missed) | 78.6 |
+| sf_126_hot | 182.9 | 4.04 (missed) | 81.6 |
+| ss_114_cold_rwcs_cbcs | 78.2 | 4.13 (missed) | 73.8 |
+
+Supply rejection stays at or below 232.3 e-/mV (ff, 1.14 V, 85 C, passives
+wcs), and the CSA loop with an unbonded input keeps at least 73.8 deg. The
+gain change at CF = 1 pF misses at every crossing, 3.44 to 6.23%, worst with
+slow transistors and bcs passives. It is the `gain_change_all` row already in
+`signoff/pending`.
+
 ## Noise at k = 8, CF = 1 pF, tt (first landing)
 
 From `make schem` (the `enc` bench at tt, then
