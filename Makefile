@@ -47,6 +47,7 @@ schem: netlist
 
 # datasheet plots from the typical run and the sweep, needs matplotlib
 plots: schem sweep
+	signoff sim $(CONFIG) psrr --corner tt --samples 0 --at k=8 --at cf=1,8 -j 2 --out build/psrr_curve
 	python3 doc/plots.py
 
 # every row at every corner, with the fixed-seed mismatch runs, then the

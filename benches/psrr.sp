@@ -62,6 +62,11 @@ if valid = 1
   let e_per_mv = 1m*worst/{$pulse}.volts_per_electron
   let enc_supply_e = 10n*sqrt(band)/{$pulse}.volts_per_electron
   print e_per_mv worst_hz enc_supply_e
+
+  * keep the curve in e-/mV for the datasheet plot
+  let curve = 1m*gain/{$pulse}.volts_per_electron
+  set wr_singlescale
+  wrdata psrr_curve.txt curve
 end
 .endc
 .end

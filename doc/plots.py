@@ -15,6 +15,7 @@ from woodstack.rawfile import read_raw  # noqa: E402
 RAW = Path("runs/typ/noise.raw")
 PARAMETERS = Path("build/model/tt/spec/model/tt/model_parameters.json")
 SPOT = Path("build/sweep/spec/values.csv")
+PSRR = Path("build/psrr_curve/spec/psrr")
 OUT = Path("doc")
 
 
@@ -39,6 +40,26 @@ def enc_plot():
     figure.tight_layout()
     figure.savefig(OUT / "enc_k.png")
     print(f"wrote {OUT / 'enc_k.png'}")
+
+
+def psrr_plot():
+    """Supply rejection against frequency at CF = 1 and 8 pF."""
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for cf in (1, 8):
+        path = PSRR / f"tt_cf_{cf}.0_k_8.0" / "psrr_curve.txt"
+        curve = np.loadtxt(path)
+        if curve.ndim != 2 or curve.shape[1] != 2 or len(curve) < 10:
+            raise SystemExit(f"{path}: not a curve")
+        axis.loglog(curve[:, 0], curve[:, 1], label=f"CF = {cf} pF")
+    axis.axhline(250, color="gray", linestyle="--", linewidth=0.8, label="limit at CF = 1 pF")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("response to 1 mV on vdd (e-)")
+    axis.set_title("Supply rejection, k = 8, tt, extracted array", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "psrr.png")
+    print(f"wrote {OUT / 'psrr.png'}")
 
 
 def main():
@@ -73,6 +94,7 @@ def main():
     print(f"wrote {OUT / 'noise.png'}")
 
     enc_plot()
+    psrr_plot()
 
 
 if __name__ == "__main__":
