@@ -491,9 +491,11 @@ about 6 s. Any bench takes a detector of your own with `--at cdet=3p`.
 
 With 0.1 pC the shaped peak at k = 1 fell 11.0% below k = 8 at CF = 1 pF
 (tt, 15.1% at fast_hot), because one slice drove C1 (52 pF) at a feedback
-factor near 1/16 and the CSA's rise ate the shaped peak. C1 is now 17.5 pF
-(ten 1.75 pF units, C2 seven of them, so G1 stays 1.43), and R2 is 183 kOhm
-in 60 legs, which keeps the CR time constant. The rfb level-shift sink ran at
+factor near 1/16 and the CSA's rise ate the shaped peak. C1 is now 26.2 pF
+(ten 2.62 pF units, C2 seven of them, so G1 stays 1.43), and R2 is 122 kOhm
+in 40 legs, which keeps the CR time constant. Attempt 2 below went to 17.5 pF,
+and the review of the change (doc/design_review.rst, F2) showed its ENC at
+fast_hot at 244 e-, 2.3% under the limit, so C1 went back up to 26.2 pF. The rfb level-shift sink ran at
 or past its triode edge at fast_hot (margin +2 to -38 mV) and loaded the CSA
 output with 1.5 to 4.2 uS, against about 9 uS for one slice, so it is now
 2u/6u at 0.67 uA over 115 kOhm of rsil. The shift is 77 mV at tt and 68 mV at
@@ -511,13 +513,17 @@ that the chain accounts for 0.2 to 0.3 points. Split at C1 = 13 pF,
 CF = 1 pF: tt 2.48% is about 0.23 chain, 1.3 static and 0.95 rise, and
 fast_hot 4.82% is about 0.27 chain, 3.2 static and 1.35 rise.
 
-Attempts, `gain` with 0.1 pC at every CF code, extracted array:
+Attempts, `gain` with 0.1 pC at every CF code, extracted array. Attempts 1 to 3
+ran before rx and the supply remedies, and the built row comes from the CI
+run of commit 136f4ff. Copies of the enc and gain runs with C1 at 26.2 and
+35 pF gave 229.3 and 221.6 e- at fast_hot, and 6.74 and 9.18% at CF = 1 pF.
 
 | Attempt | Change | Worst gain change tt / slow_cold / fast_hot (%) | enc tt / slow_cold / fast_hot (e-) | Why it was not kept |
 |---|---|---|---|---|
 | 1 | C1 13.1 pF, C2 9.19 pF, R2 244 kOhm | 2.48 / not run / 4.82 | 218.0 / 199.1 / 249.0 | ENC 0.4% under its limit at fast_hot |
 | 2, built | C1 17.5 pF, C2 12.3 pF, R2 183 kOhm, rfb sink 2u/6u at 0.67 uA | 2.61 / 1.82 / 4.68 | 205.5 / 187.2 / 236.3 | kept, row still missed at CF = 1 pF and at 2 and 3 pF at fast_hot |
 | 3 | attempt 2 with the MF replica 25% stronger, so each slice runs more current | 2.03 / 1.42 / 3.47 | 196.8 / 179.7 / 225.3 | CSA loop 53.1 deg at slow_cold, k = 8, and 2.34 mW at tt |
+| built | C1 26.2 pF, C2 18.3 pF, R2 122 kOhm, rfb sink as attempt 2, with rx and the supply remedies | 4.28 / 3.06 / 6.80 | 198.7 / 180.9 / 229.1 | kept for the ENC margin; row listed in `signoff/pending` |
 
 The locked `gain_change` row, judged with 0.1 pC and 1 pC at CF = 8 pF, read
 2.54% at fast_hot before and 1.27% after attempt 2 (0.77% with 1 pC). Closing
@@ -525,22 +531,24 @@ the rest needs a higher output resistance at k = 1 or bias lines that do not
 shift with k, in the slice and the bias block.
 
 ENC per device at fast_hot, k = 8, CF = 1 pF, from the enc runs before and
-after attempt 2 (extracted array, `python3 -m woodstack.breakdown ... --group`,
-before the reference change below):
+after attempt 2 and on the built channel (extracted array, `python3 -m
+woodstack.breakdown ... --group` on the enc run folders, the built column
+from the CI run). Blank cells were not read out for that run.
 
-| Device | Before (e-) | After (e-) |
-|---|---|---|
-| total | 210.8 | 236.7 |
-| R2 | 68.0 | 117.2 |
-| feedback chain | 82.4 | 82.5 |
-| slice array, all devices | 155.5 | 156.6 |
-| OTA, all devices | 54.6 | 65.3 |
-| OTA loads m4, m3 | 31.7, 29.7 | 36.9, 34.1 |
-| OTA bias source xbias.xmp2 | 7.0 | 20.4 |
-| R4 | 38.4 | 38.2 |
-| R3 | 27.8 | 27.6 |
-| feedback switch si2 | 23.0 | 23.0 |
-| vbp filter rfp | 25.0 | 25.0 |
+| Device | Before (e-) | Attempt 2 (e-) | Built (e-) |
+|---|---|---|---|
+| total | 210.8 | 236.7 | 229.5 |
+| R2 | 68.0 | 117.2 | 96.1 |
+| OTA rx | | | 48.1 |
+| feedback chain | 82.4 | 82.5 | 82.6 |
+| slice array, all devices | 155.5 | 156.6 | |
+| OTA, all devices | 54.6 | 65.3 | |
+| OTA loads m4, m3 | 31.7, 29.7 | 36.9, 34.1 | 36.6, 34.8 |
+| OTA bias source xbias.xmp2 | 7.0 | 20.4 | |
+| R4 | 38.4 | 38.2 | 38.1 |
+| R3 | 27.8 | 27.6 | 27.8 |
+| feedback switch si2 | 23.0 | 23.0 | |
+| vbp filter rfp | 25.0 | 25.0 | |
 
 The OTA's terms grow because its input capacitance, about 8 pF, is large next
 to the smaller C1 + C2.
