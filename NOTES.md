@@ -526,7 +526,8 @@ run of commit 136f4ff. Copies of the enc and gain runs with C1 at 26.2 and
 | built | C1 26.2 pF, C2 18.3 pF, R2 122 kOhm, rfb sink as attempt 2, with rx and the supply remedies | 4.28 / 3.06 / 6.80 | 198.7 / 180.9 / 229.1 | kept for the ENC margin; row listed in `signoff/pending` |
 
 The locked `gain_change` row, judged with 0.1 pC and 1 pC at CF = 8 pF, read
-2.54% at fast_hot before and 1.27% after attempt 2 (0.77% with 1 pC). Closing
+2.54% at fast_hot before, 1.27% after attempt 2 and 1.41% on the built
+channel (CI run, 0.75% with 1 pC). Closing
 the rest needs a higher output resistance at k = 1 or bias lines that do not
 shift with k, in the slice and the bias block.
 
