@@ -338,6 +338,25 @@ specification caught them.
      - *open*. The leakage compensation stage (``lcomp``) that carries 0 to
        100 nA is the next part of the work, with its own rows.
      - Leakage rows of the compensation stage, when built.
+   * - D2
+     - 1 V AC on vdd gives 1.92 V at out at 168 kHz (tt, k = 8, CF = 1 pF),
+       because vref was an rppd drop below vdd filtered to vdd and the OTA
+       passes it with a noise gain near 1 + C1/C2. 1 mV of ripple there is
+       14 400 e-, and the output baseline spreads by 4.1 mV (sigma).
+     - supply noise swamps the ENC
+     - vref is the iref pin voltage (the reference current through rref into
+       the mirror diode mn0), filtered to vss, and rx in the OTA lifts the
+       output rest level. New rows ``supply_rejection`` and
+       ``baseline_spread``. A first round met
+       the baseline row but left 244 to 435 e-/mV. A second round added the
+       ``vcg_balance`` cell (0.55 pF from vcg to vss for each of slices 1 to
+       7), 13 pF from the OTA's da to vss with a share of vdd onto inp, and
+       7 pF from vdd to the buffer sink gate. CI run of commit 136f4ff: 52.0,
+       69.0 and 128.0 e-/mV at k = 8 and 56.1, 91.6 and 110.2 e-/mV at k = 1
+       (tt, slow_cold, fast_hot), baseline spread 0.72 mV.
+     - ``psrr`` at k = 1 and 8, CF = 1 pF, every corner; ``enc`` with 30
+       mismatch samples at tt (``baseline_v``). NOTES.md, Supply rejection
+       and baseline.
    * - D3
      - The shaped pulse comes back within 1% only after 10.75 us, and 4 fC
        hits at 20 kHz move the baseline by 5.85% of a hit after 30 hits.
@@ -345,9 +364,169 @@ specification caught them.
      - *open*. Pole-zero cancellation or a baseline restorer is designed
        together with the leakage compensation stage, with a ``rate`` row.
      - ``rate`` row of the leakage compensation stage, when built.
+   * - D4
+     - CSA loop at k = 8, CF = 8 pF with the detector reduced: 46.0 deg at
+       3 pF and 38.1 deg at 0.5 pF (slow_cold).
+     - unstable at allowed inputs
+     - Compensation that grows with the slices on: the ccomp cell switches
+       2.0 pF from the CSA output to vss for each of slices 1 to 7 (en0 is the
+       slice kept on at k = 1). The detector is a bench parameter ``cdet``.
+       New row ``csa_phase_margin_open``. CI run of commit
+       136f4ff, worst at k = 8: 80.3, 76.8 and 80.2 deg with 0.5 pF or 3 pF
+       (tt, slow_cold, fast_hot), and 92.4, 91.8 and 90.2 deg with 10 pF.
+     - ``loop`` at cdet = 0.5 and 3 pF, k = 1 to 8, CF = 8 pF, every corner,
+       extracted array. NOTES.md, Loop compensation for an open input.
    * - D5
      - Device area 0.633 mm^2 before routing, 97% of it cap_cmim.
      - not usable many times on a chip
      - *open*. Drawing the back end, with shared bias generation and smaller
        shaper capacitors, is later work with a target of 0.25 mm^2.
      - Area of the drawn channel, when drawn.
+   * - D6
+     - With 0.1 pC the charge gain changes from k = 1 to 8 by 11.0% at
+       CF = 1 pF (15.1% at fast_hot) and by 2.0 to 7.8% at 2 to 4 pF.
+     - gain moves with the power setting
+     - C1 from 52 to 26.2 pF with C2 and R2 around it, and rfb's level-shift
+       sink out of triode at fast_hot. The model's charge gain takes in the
+       chain's discharge. New row ``gain_change_all``. *open*: 4.28, 3.06 and 6.80% at
+       CF = 1 pF (tt, slow_cold, fast_hot, CI run), listed in
+       ``signoff/pending`` with three attempts.
+     - ``gain`` with 0.1 pC at every CF code, every corner. NOTES.md, Gain
+       change at every feedback code; model beside the transistors in
+       doc/sweep.md.
+
+Review of the reference, compensation and shaper change
+-------------------------------------------------------
+
+The answers to D2, D4 and D6 change the reference, the CSA's compensation and
+C1, so they were reviewed by one reviewer who had the specification, the plan
+and the change (netlists before and after, with the designers' figures). The
+reviewer ran own decks on those netlists with the extracted slice array, at
+the sign-off corners and six crossings, and checked its loop method on a known
+loop first. The change it saw had C1 at 17.5 pF. The table keeps each finding
+and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - rx was sized for the old R2 (1.33 times the new one), so the OTA
+       rested at the rail (1.195 V at tt), the gain at 5 fC fell to half and
+       linearity at tt, k = 8 read 1.93% FS.
+     - fails ``linearity``
+     - rx takes the same legs as R2 at four times their length, and a pytest
+       case checks that ratio in the schematics. In the channel that
+       landed, rx and R2 both have 40 legs.
+     - ``linearity`` and ``pulse`` at every corner; the schematic ratio test.
+   * - F2
+     - ENC with C1 at 17.5 pF: 244.4 e- at fast_hot and up to 245.8 e- at ff,
+       85 C, passives wcs (213.7 at tt), because R2 C1^2 fell from 1.67e8 to
+       5.6e7 Ohm pF^2 and rx adds about 64 e- in quadrature.
+     - margin under 10% on ``enc``
+     - C1 set to 26.2 pF (R2 C1^2 8.4e7 Ohm pF^2), which gives 229.3 e- at
+       fast_hot in a copy of the enc run (35 pF gave 221.6 e-), against 4.6
+       and 9.2% gain change at CF = 1 pF. CI run of commit 136f4ff: 198.7, 180.9 and 229.1 e- (tt, slow_cold,
+       fast_hot), an 8.4% margin at fast_hot, still under the 10% asked for.
+       rx gives 48.1 e- of it. *open* for the margin.
+     - ``enc`` at every corner, crossing table.
+   * - F3
+     - Gain change with 0.1 pC at CF = 1 pF: 2.51% at tt, 4.66% at fast_hot,
+       3.79% at ff, 1.26 V, -20 C (C1 17.5 pF), and 2.59% at CF = 2 pF at
+       fast_hot.
+     - fails ``gain_change_all``
+     - *open*, listed in ``signoff/pending`` with the attempts. What remains is
+       the CSA's open-loop gain falling with k and the rise at k = 1.
+     - ``gain_change_all`` at every corner; NOTES.md, Gain change at every
+       feedback code.
+   * - F4
+     - The compensation units follow en1 to en7, not k. With only en7 on
+       (k = 1) one unit is on, and the gain loss at CF = 1 pF rises from
+       2.51 to 2.84% at tt (C1 17.5 pF).
+     - adds to F3
+     - en0 is the slice to keep on, so k = 1 carries no unit. The port table
+       in the README and the datasheet says so. Loop margin is not hurt by
+       any pattern, because en0 on gives the fewest units.
+     - Port tables; ``loop`` with every k.
+   * - F5
+     - Supply rejection 260 to 318 e-/mV at k = 1 and 8, CF = 1 pF, at the
+       sign-off corners, peaking at 0.42 to 0.67 MHz.
+     - fails ``supply_rejection``
+     - Met after the second round described under D2: 52 to 128 e-/mV
+       at the sign-off corners in the CI run and at most 232.3 e-/mV over the
+       25 crossings.
+     - ``psrr`` at every corner; NOTES.md, Supply rejection and baseline.
+   * - F6
+     - Linearity at fast_hot, 1.14 V, k = 8, CF = 8 pF: 0.78% FS against a
+       least-squares line, 0.96% through the origin, with OTA and out 0.18 V
+       above ground at full scale. vref moves 44 mV per uA of iref, and with
+       iref at 9 uA the row reads 1.18% FS.
+     - margin under 10% on ``linearity``; fails at iref 10% low
+     - The row keeps its least-squares line with offset, the usual
+       definition. rref is now rsil, which lifts out at fast_hot from 0.574 to
+       0.618 V, and the CI run reads 0.577% FS at fast_hot, k = 8. vref still
+       moves with iref, so the datasheet states the sensitivity and that the
+       rows hold at 10 uA. The rows were not run with iref off its value.
+       *open*.
+     - ``linearity`` at every corner and crossing.
+
+Review of the leakage stage plan
+--------------------------------
+
+Findings P1 to P5 come from a review of the first draft of the leakage
+compensation stage by hand calculation (Design review of the channel plan,
+section Review of the leakage stage plan). The plan was changed before any of
+the stage was built, so each row names the part of the work that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - P1
+     - At the held level the CSA's own pole drops to 29 to 155 Hz, so an
+       integrator crossing at 300 Hz leaves 12 to 42 deg.
+     - loop rings or oscillates
+     - A proportional path, or a crossover below a third of that pole.
+     - *open*. Loop rows of the leakage compensation stage at 1, 10 and
+       100 nA, when built.
+   * - P2
+     - A reference from rfb's replica moves 37 to 70 mV with k and CF, which
+       runs the chain in reverse or lifts CF = 8 pF to the level that failed
+       ``linearity_lowcap``.
+     - fails ``enc`` and ``linearity``
+     - Reference from ``in`` itself through a follower, threshold one UT
+       above the highest zero-leakage level.
+     - *open*. ``enc`` with the stage present and the leakage linearity rows,
+       when the stage is built.
+   * - P3
+     - At the held level the chain keeps only 21 to 80 pA of reset capacity,
+       so rate, reset and recovery read 2.5 to 4 times optimistic.
+     - wrong datasheet figures
+     - Reset, rate and recovery measured with 1 and 100 nA present.
+     - *open*. ``make datasheet-runs`` with leakage, when the stage is built.
+   * - P4
+     - A thin-oxide gate on the integrating node leaks 0.3 to 4.4 pA at
+       fast_hot, and the integrator takes over a second to reach 100 nA at
+       power-up.
+     - start-up takes seconds
+     - Source gate through a follower, only cap_cmim on the integrating
+       node, a degenerated source and a start path timed from power-up and
+       ``en``.
+     - *open*. Start-up row of the leakage compensation stage, when built.
+   * - P5
+     - A 0.5 us peaking mode with only the resistors switched keeps C1, and
+       the k = 1 rise costs 3 to 7% of the peak.
+     - fails ``gain_change`` in that mode
+     - Switch C1 and C2 with R2 in that mode, or limit it to k of 4 or more.
+     - *open*. Peaking-time modes are later work, after the back end is
+       drawn.
