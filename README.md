@@ -42,33 +42,42 @@ The output pulse is negative-going from a baseline near 0.66 V. Full scale is
 The figures below come from the sign-off run `signoff run signoff/woodstack.toml`
 with the slice array simulated from the extraction of its drawn layout and every
 other block as a schematic, as `.ci/run` made it in a clean clone of commit
-8f68692 (both configurations SIGNOFF PASS). A run on commit 89921f7, whose
-circuit and layout are the same, passed both configurations again with every
-figure the same, in 15.5 minutes on 8 cores with Python 3.11 and an empty
-`HOME`. The corners
-are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, resistors and capacitors
-wcs) and fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs). The
-datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with the recorded
-runs outside CI.
+136f4ff with an empty `HOME` and Debian's python3 first on the `PATH`, in
+8.3 minutes on 8 cores. The woodstack configuration ends in SIGNOFF OPEN, open
+only on the pending row `gain_change_all`, and slice_array in SIGNOFF PASS. The
+corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, resistors and
+capacitors wcs) and fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with the
+recorded runs outside CI.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| ENC, k = 8, CF = 1 pF (e- rms) | at most 250 | 180.0 | 162.5 | 210.4 | met, extracted array |
-| ENC at k = 1 over k = 8 | at least 1.6 | 2.27 | | | met |
-| CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 72.0 | 62.4 | 78.3 | met (worst k = 8), extracted array |
-| Charge gain change, k = 1 against 8, 1 pC, CF = 8 pF (%) | at most 2 | 0.95 | 0.77 | 1.59 | met, extracted array |
-| Same at 3.2 pC (%) | at most 2 | 0.78 | 0.83 | 0.21 | met |
-| Same at 3.91 pC with cap_cmim 10% low (%) | at most 2 | | 0.81 | | met |
-| Gain change under mismatch, 30 samples (%) | at most 2 | 1.065 worst | | | met |
-| Shaped peak nonlinearity, CF = 8 pF, k = 1 / 8 (% FS) | at most 1 | 0.149 / 0.175 | 0.156 / 0.126 | 0.230 / 0.440 | met |
-| Same with cap_cmim 10% low, k = 1 / 8 (% FS) | at most 1 | | 0.415 / 0.419 | | met |
-| Power, k = 8 (mW) | at most 2.6 | 2.06 | | | met |
-| Peaking time (us) | 0.9 to 1.1 tt, 0.75 to 1.3 | 1.035 | 1.093 | 0.967 | met |
-| Output peak over Q/CF | 0.6 to 1.6 tt, 0.45 to 2.0 | 0.834 | 0.771 | 0.904 | met |
-| Shaper OTA phase margin, k and CF at 1 and 8 (deg) | at least 55 | 75.9 | 75.0 | 67.2 | met (worst k = 1, CF = 1 pF) |
-| Model ENC against transistors, k = 8, CF = 1 pF (%) | at most 15 | 2.08 | | | met (model 176.2 e-) |
-| ENC at tt, stretch (e- rms) | at most 150 | 180.0 | | | missed |
-| ENC mismatch spread, 30 samples, stretch | at most 0.05 | 0.0094 | | | met |
+| ENC, k = 8, CF = 1 pF (e- rms) | at most 250 | 198.7 | 180.9 | 229.1 | met |
+| ENC at k = 1 over k = 8 | at least 1.6 | 2.12 | | | met |
+| CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 92.4 | 91.8 | 90.2 | met (worst k = 8) |
+| Same with a 0.5 or 3 pF detector (deg) | at least 55 | 80.3 | 76.8 | 80.2 | met (worst k = 8, 0.5 pF) |
+| Charge gain change, k = 1 against 8, CF = 8 pF, 0.1 and 1 pC (%) | at most 2 | 0.46 | 0.39 | 1.41 | met (worst 0.1 pC) |
+| Same with 0.1 pC at every CF code (%) | at most 2 | 4.28 | 3.06 | 6.80 | missed at CF = 1 pF, pending |
+| Same at 3.2 pC (%) | at most 2 | 0.006 | 0.20 | 0.37 | met |
+| Same at 3.91 pC with cap_cmim 10% low (%) | at most 2 | | 0.14 | | met |
+| Gain change under mismatch, 30 samples (%) | at most 2 | 0.52 worst | | | met |
+| Shaped peak nonlinearity, CF = 8 pF, k = 1 and 8 (% FS) | at most 1 | 0.186 | 0.162 | 0.577 | met |
+| Same with cap_cmim 10% low (% FS) | at most 1 | | 0.194 | | met |
+| Supply rejection, k = 1 and 8, CF = 1 pF (e- per mV on vdd) | at most 250 | 56.1 | 91.6 | 128.0 | met |
+| Output baseline spread, 30 samples (mV sigma) | at most 2 | 0.72 | | | met |
+| Power, k = 8 (mW) | at most 2.6 | 2.02 | | | met |
+| Peaking time (us) | 0.9 to 1.1 tt, 0.75 to 1.3 | 1.020 | 1.079 | 0.949 | met |
+| Output peak over Q/CF | 0.6 to 1.6 tt, 0.45 to 2.0 | 0.837 | 0.771 | 0.911 | met |
+| Shaper OTA phase margin, k and CF at 1 and 8 (deg) | at least 55 | 79.5 | 88.9 | 67.3 | met (worst k = 1, CF = 1 pF) |
+| Model ENC against transistors, k = 8, CF = 1 pF (%) | at most 15 | 1.49 | | | met (model 195.7 e-) |
+| ENC at tt, stretch (e- rms) | at most 150 | 198.7 | | | missed |
+| ENC mismatch spread, 30 samples, stretch | at most 0.05 | 0.0089 | | | met |
+
+The rows from the supply-rejection row down to the gain change at every CF
+code, the open-input loop row and the baseline spread are the project's own,
+added after the specification's rows were met. The gain change at CF = 1 pF
+comes mostly from the CSA's open-loop gain, which falls with k, and is listed
+in `signoff/pending` with three recorded attempts.
 
 The drawn slice array is 328.0 by 81.98 um, with zero DRC errors and an LVS
 match in `signoff run signoff/slice_array.toml`, which also judges the gain
