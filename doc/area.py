@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 NETLISTS = Path("build/netlist")
-BLOCKS = ["bias", "fbank", "rfb", "ota", "shaper_net", "buffer"]
+BLOCKS = ["bias", "fbank", "rfb", "ccomp", "vcg_balance", "ota", "shaper_net", "buffer"]
 UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3}
 
 
@@ -22,10 +22,12 @@ def block_area(path):
     for line in path.read_text().splitlines():
         if not line[:1] in "Xx":
             continue
-        sizes = dict(re.findall(r"\b(w|l|m)=(\S+)", line))
+        sizes = dict(re.findall(r"\b(w|l|m|b)=(\S+)", line))
         if "w" not in sizes or "l" not in sizes:
             raise ValueError(f"{path}: device without w and l: {line}")
-        area = micrometres(sizes["w"]) * micrometres(sizes["l"]) * float(sizes.get("m", 1))
+        # a meandered resistor has b + 1 legs of length l
+        legs = int(sizes.get("b", 0)) + 1
+        area = micrometres(sizes["w"]) * micrometres(sizes["l"]) * legs * float(sizes.get("m", 1))
         kind = "cap_cmim" if "cap_cmim" in line else "resistor" if re.search(r"\br(sil|ppd|high)\b", line) else "mos"
         areas[kind] += area
     return areas

@@ -4,7 +4,7 @@ woodstack is a charge-sensitive amplifier channel for silicon detector readout
 on IHP SG13G2 at 1.2 V. The charge of a hit on the detector node is integrated
 on a feedback capacitor CF, shaped by a CR-(RC)^2 filter to a 1 us peaking
 time, and buffered to the output pin, where it appears as a negative-going
-pulse from a baseline near 0.66 V. The gain stage is made of eight identical
+pulse from a baseline near 0.6 V. The gain stage is made of eight identical
 folded-cascode slices in parallel. You set the number of slices that run (k)
 with `en[7:0]` and the feedback capacitance with `cf[2:0]`, and so trade power
 against noise and charge range against gain.
@@ -39,32 +39,41 @@ and wait for the settling given below.
 Unless a row says otherwise, k = 8 and CF = 1 pF, with a 10 pF detector and
 the output load above. "Extracted" means the slice array simulated from the
 extraction of its drawn layout with the other blocks as schematics. "CI run"
-is `signoff run signoff/woodstack.toml` in `.ci/run` on commit 8f68692, and
-"datasheet runs" is `make datasheet-runs` on the same circuit, whose full table
-is [datasheet_runs.md](datasheet_runs.md). The minimum and maximum are over
-tt, slow_cold and fast_hot, and for the datasheet runs also over ff and fs at
-1.26 V, -20 C, where the feedback chain is weakest. The corner of each extreme
-is given in parentheses.
+is `signoff run signoff/woodstack.toml` in `.ci/run` on commit 136f4ff. The
+minimum and maximum are over tt, slow_cold and fast_hot, and the corner of each
+extreme is given in parentheses. "Datasheet runs" is `make datasheet-runs` on
+commit b942b41, before the changes to the reference, C1 and the compensation,
+and was not rerun on this circuit. Its full table is
+[datasheet_runs.md](datasheet_runs.md), and its extremes also cover ff and fs
+at 1.26 V, -20 C, where the feedback chain is weakest.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| ENC | 1 us peaking | 162.5 (slow_cold) | 180.0 | 210.4 (fast_hot) | e- rms | extracted | CI run, enc |
-| ENC, model | 1 us peaking, tt | | 176.2 | | e- rms | model | CI run, model |
-| Model against transistors | tt | | 2.08 | 15 (limit) | % | model | CI run, model |
-| ENC at k = 1 over k = 8 | tt | 1.6 (limit) | 2.27 | | | extracted | CI run, enc_scaling |
-| ENC spread under mismatch | 30 samples, tt | | 0.0094 | | sigma/mean | extracted | CI run, enc |
-| CSA loop phase margin | CF = 8 pF, every k | 62.4 (slow_cold, k = 8) | 72.0 | | deg | extracted | CI run, loop |
-| Shaper OTA phase margin | k and CF at 1 and 8 | 67.2 (fast_hot) | 75.9 | | deg | schematic shaper | CI run, shaper_loop |
-| Peaking time | | 0.967 (fast_hot) | 1.035 | 1.093 (slow_cold) | us | extracted | CI run, pulse |
-| Output peak over Q/CF | | 0.771 (slow_cold) | 0.834 | 0.904 (fast_hot) | | extracted | CI run, pulse |
-| Charge gain, model | tt | | 0.845 | | mV/fC | model | CI run, model |
-| Charge gain | tt | | 0.834 | | mV/fC | extracted | CI run, model |
-| Gain change, k = 1 against 8 | 1 pC, CF = 8 pF | 0.77 (slow_cold) | 0.95 | 1.59 (fast_hot) | % | extracted | CI run, gain |
-| Gain change, k = 1 against 8 | 3.2 pC, CF = 8 pF | 0.21 (fast_hot) | 0.78 | 0.83 (slow_cold) | % | extracted | CI run, gain_full |
-| Gain change under mismatch | 30 samples, 1 pC, CF = 8 pF, tt | 0.90 | | 1.065 | % | extracted | CI run, gain |
-| Peak nonlinearity | 0 to 3.2 pC, CF = 8 pF, k = 1 and 8 | 0.126 (slow_cold) | 0.175 | 0.440 (fast_hot) | % FS | extracted | CI run, linearity |
-| Peak nonlinearity, cap_cmim 10% low | 0 to 3.91 pC, slow_cold | 0.415 | | 0.419 | % FS | extracted | CI run, linearity |
-| Power | tt | | 2.06 | 2.6 (limit) | mW | extracted | CI run, power |
+| ENC | 1 us peaking | 180.9 (slow_cold) | 198.7 | 229.1 (fast_hot) | e- rms | extracted | CI run, enc |
+| ENC, model | 1 us peaking, tt | | 195.7 | | e- rms | model | CI run, model |
+| Model against transistors | tt | | 1.49 | 15 (limit) | % | model | CI run, model |
+| ENC at k = 1 over k = 8 | tt | 1.6 (limit) | 2.12 | | | extracted | CI run, enc_scaling |
+| ENC spread under mismatch | 30 samples, tt | | 0.0089 | | sigma/mean | extracted | CI run, enc |
+| CSA loop phase margin | CF = 8 pF, every k | 90.2 (fast_hot, k = 8) | 92.4 | | deg | extracted | CI run, loop |
+| CSA loop phase margin, open input | CF = 8 pF, every k, 0.5 or 3 pF detector | 76.8 (slow_cold, k = 8, 0.5 pF) | 80.3 | | deg | extracted | CI run, loop |
+| Shaper OTA phase margin | k and CF at 1 and 8 | 67.3 (fast_hot) | 79.5 | | deg | schematic shaper | CI run, shaper_loop |
+| Peaking time | | 0.949 (fast_hot) | 1.020 | 1.079 (slow_cold) | us | extracted | CI run, pulse |
+| Output peak over Q/CF | | 0.771 (slow_cold) | 0.837 | 0.911 (fast_hot) | | extracted | CI run, pulse |
+| Charge gain, model | tt | | 0.843 | | mV/fC | model | CI run, model |
+| Charge gain | tt | | 0.837 | | mV/fC | extracted | CI run, model |
+| Gain change, k = 1 against 8 | 0.1 and 1 pC, CF = 8 pF | 0.30 (slow_cold) | 0.46 | 1.41 (fast_hot) | % | extracted | CI run, gain |
+| Gain change, k = 1 against 8 | 0.1 pC, CF = 1 pF | 3.06 (slow_cold) | 4.28 | 6.80 (fast_hot) | % | extracted | CI run, gain |
+| Gain change, k = 1 against 8 | 3.2 pC, CF = 8 pF | 0.006 (tt) | 0.006 | 0.37 (fast_hot) | % | extracted | CI run, gain_full |
+| Gain change under mismatch | 30 samples, CF = 8 pF, tt | 0.36 | | 0.52 | % | extracted | CI run, gain |
+| Peak nonlinearity | 0 to 3.2 pC, CF = 8 pF, k = 1 and 8 | 0.102 (tt) | 0.186 | 0.577 (fast_hot) | % FS | extracted | CI run, linearity |
+| Peak nonlinearity, cap_cmim 10% low | 0 to 3.91 pC, slow_cold | 0.194 | | 0.194 | % FS | extracted | CI run, linearity |
+| Supply rejection, 1 mV on vdd, 1 kHz to 10 MHz | k = 1 and 8 | 52.0 (tt, k = 8) | 56.1 | 128.0 (fast_hot, k = 8) | e- | extracted | CI run, psrr |
+| Supply rejection at CF = 8 pF | k = 8, tt | | 363 | | e- | extracted | psrr curve below |
+| ENC from 10 nV/rtHz white noise on vdd | k = 1 and 8 | 0.49 (tt) | 0.51 | 1.01 (fast_hot) | e- rms | extracted | psrr run, NOTES.md |
+| Shaper reference vref | | 0.631 (fast_hot) | 0.688 | 0.739 (slow_cold) | V | extracted | psrr runs, NOTES.md |
+| Output baseline | | 0.590 (slow_cold) | 0.604 | 0.618 (fast_hot) | V | extracted | CI run, psrr |
+| Output baseline spread | 30 samples, tt | | 0.72 | 2 (limit) | mV sigma | extracted | CI run, enc |
+| Power | tt | | 2.02 | 2.6 (limit) | mW | extracted | CI run, power |
 | Reset capacity of the feedback chain | CF = 1 pF, CSA level up 0.1 V | 84 (ff, 1.26 V, -20 C) | 138 | 210 (fast_hot) | pA | extracted | datasheet runs, reset |
 | Reset capacity of the feedback chain | CF = 8 pF | 3.08 (slow_cold) | 3.49 | 4.58 (fast_hot) | nA | extracted | datasheet runs, reset |
 | Highest rate, peak within 1% | 0.1 pC, CF = 1 pF | 761 (ff, 1.26 V, -20 C) | 1254 | 2130 (fast_hot) | Hz | extracted | datasheet runs, rate |
@@ -86,6 +95,53 @@ The charge gain is the output peak per charge at the pin. Wait for the settling
 after power-up and after any change of `en` or `cf` before you take data. The
 reset capacity bounds the detector leakage that the channel can take until the
 leakage compensation stage is built.
+
+## Supply rejection and reference
+
+![Supply rejection](psrr.png)
+
+The shaper reference vref is the iref pin voltage, the reference current
+through a 38 kOhm rsil resistor into an NMOS diode, filtered to vss. Nothing
+ties it to vdd, and the channel meets vdd in the CSA, the OTA and the buffer,
+where each path has its own cancellation (NOTES.md, Supply rejection). The
+curve is the output's response to 1 mV on vdd, referred to input charge, at
+tt and k = 8 (`make plots`). At CF = 8 pF the output per electron is eight
+times smaller, so the same output ripple counts eight times as many electrons.
+
+vref spreads by 0.97 mV (sigma, 30 mismatch samples at tt, before rref moved
+from rppd to rsil) and the output baseline by 0.72 mV (CI run). vref moves with
+the reference current by about 44 mV per uA (review run with the rppd rref of
+the same value), so the rows hold at 10 uA. They were not run with iref away
+from 10 uA, and at 9 uA linearity at fast_hot, 1.14 V read 1.18% FS in that
+review run. Keep iref close to 10 uA.
+
+## Charge gain against k
+
+The charge gain changes with k because one slice alone drives the CSA output
+at k = 1, so the CSA rises more slowly and its open-loop gain is lower. The
+change from k = 8 to k = 1 with 0.1 pC, transistors from the CI run (extracted
+array) and the model at tt beside them:
+
+| CF (pF) | tt (%) | slow_cold (%) | fast_hot (%) | model, tt (%) |
+|---|---|---|---|---|
+| 1 | 4.28 | 3.06 | 6.80 | 3.29 |
+| 2 | 1.91 | 1.19 | 3.40 | 1.53 |
+| 3 | 1.13 | 0.75 | 2.45 | 1.12 |
+| 4 | 0.87 | 0.56 | 2.02 | 0.92 |
+| 5 | 0.71 | 0.46 | 1.77 | 0.79 |
+| 6 | 0.60 | 0.16 | 1.61 | 0.71 |
+| 7 | 0.52 | 0.34 | 1.49 | 0.64 |
+| 8 | 0.46 | 0.30 | 1.41 | 0.58 |
+
+The project's row holds this change to 2% and is missed at CF = 1 pF at every
+corner and at 2 to 4 pF at fast_hot. The model takes in the CSA's two poles
+and the chain's discharge of CF, but not the fall of the open-loop gain with
+k, so it reads low at CF = 1 and 2 pF. If you need the gain to hold over k at
+small CF, calibrate it per setting.
+
+The CSA's loop compensation is switched with `en1` to `en7`, one 2 pF unit per
+slice, so keep `en0` high and turn slices on from `en1` upward. Any other
+pattern stays stable but carries more units at the same k, which slows k = 1.
 
 ## ENC against k and CF
 
@@ -124,20 +180,22 @@ simulated from its extraction and the other blocks as schematics.
 
 The drawn slice array is 328.0 by 81.98 um (26 889 um2). The other blocks are
 not drawn yet. Their device area, the sum of w l m over every device of each
-netlist (`python3 doc/area.py`), is:
+netlist (`python3 doc/area.py`, a meandered resistor counted with all its legs), is:
 
 | Block | cap_cmim (um2) | resistors (um2) | MOS gates (um2) | Total (um2) |
 |---|---|---|---|---|
-| bias | 298900 | 4562 | 251 | 303713 |
+| bias | 298900 | 5920 | 241 | 305061 |
 | fbank | 5304 | 0 | 8 | 5312 |
-| rfb | 0 | 1070 | 444 | 1514 |
-| ota | 13345 | 0 | 10742 | 24086 |
-| shaper_net | 139281 | 181 | 0 | 139462 |
-| buffer | 129994 | 402 | 1614 | 132009 |
-| all undrawn blocks | | | | 606096 |
+| rfb | 0 | 4100 | 420 | 4520 |
+| ccomp | 9326 | 0 | 2 | 9328 |
+| vcg_balance | 2448 | 0 | 2 | 2450 |
+| ota | 35332 | 17798 | 10742 | 63872 |
+| shaper_net | 109535 | 4510 | 0 | 114045 |
+| buffer | 134618 | 878 | 1614 | 137109 |
+| all undrawn blocks | | | | 641696 |
 
-The MIM capacitors of the bias filters, the shaper and the buffer make up 97%
-of it, so a drawn channel will be about 0.7 mm2.
+The MIM capacitors of the bias filters, the shaper and the buffer make up 93%
+of it, so a drawn channel will be about 0.7 mm2. The OTA's rx (about 0.018 mm2 of rsil) and the supply cancellation capacitors are new with the supply-rejection rows.
 
 ## Departures and limits
 
@@ -152,6 +210,8 @@ of it, so a drawn channel will be about 0.7 mm2.
 - The detector-leakage compensation stage is not built yet. Until it is, the
   feedback chain alone returns the detector's leakage, and the reset capacity
   in the table above bounds it.
+- The charge gain changes by more than 2% from k = 1 to k = 8 at CF = 1 pF
+  (and at 2 to 4 pF at fast_hot). See Charge gain against k.
 - The buffer's sink gate is filtered through pseudo-resistors, which sets the
   output's settling after power-up (up to 90 ms at fs, 1.26 V, -20 C).
 - The peaking time leaves 0.75 to 1.3 us at some crossings whose resistors and
