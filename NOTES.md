@@ -13,13 +13,15 @@ estimated wire loads, unless they say otherwise.
 | slice | xschem | in out vbp vcg vcn vbn en vdd vss | MI with its cascode MCI, degenerated PMOS source MF, PMOS cascode MCF, long sink ML, power switches in the MF and ML sources, a switch on the MCF gate (mcg passes vcg while en is high, mcu pulls the gate to vdd while en is low) |
 | slice_array | SPICE | in out vbp vcg vcn vbn en0..en7 vdd vss | eight slices placed centre out, drawn, and simulated from its extraction |
 | fbank | xschem | in out cf0 cf1 cf2 vdd vss | 1 pF fixed, switched groups of 1, 2 and 4 pF |
-| rfb | xschem | in out ib vbn en0..en7 cf0..cf2 vdd vss | ten-device NMOS chain with its source on in, gate replica, one current leg per off slice and per on feedback group, 90 mV level shift |
-| csa | SPICE | in out vbp vcg vcn vbn ibr en0..en7 cf0..cf2 vdd vss | slice_array, fbank, rfb |
-| ota | xschem | inp inn out ib vdd vss | Miller two-stage OTA, class-AB sink, triode PMOS nulling device biased from a replica of the output stage |
-| shaper_net | xschem | csa sum ota rc vss | C1 about 52 pF, C2 about 36 pF (G1 1.43), R2 and R3 in rsil, C3 about 120 pF |
+| rfb | xschem | in out ib vbn en0..en7 cf0..cf2 vdd vss | ten-device NMOS chain with its source on in, gate replica, one current leg per off slice and per on feedback group, level shift of about 77 mV |
+| ccomp | xschem | out en1..en7 vss | loop compensation, 2.0 pF from the CSA output to vss per slice 1 to 7, switched by its en |
+| vcg_balance | xschem | vcg en1..en7 vss | 0.55 pF from the MCF gate line to vss per slice 1 to 7, switched by its en, for supply rejection |
+| csa | SPICE | in out vbp vcg vcn vbn ibr en0..en7 cf0..cf2 vdd vss | slice_array, fbank, rfb, ccomp, vcg_balance |
+| ota | xschem | inp inn out ib vdd vss | Miller two-stage OTA, class-AB sink, triode PMOS nulling device biased from a replica of the output stage, rx (four times R2) lifting the output rest level, supply cancellation onto inp |
+| shaper_net | xschem | csa sum ota rc vss | C1 about 26 pF, C2 about 18 pF (G1 1.43), R2 (122 kOhm) and R3 in rsil, C3 about 120 pF |
 | shaper | SPICE | csa rc ib vref vdd vss | ota and shaper_net |
-| buffer | xschem | in out ib vdd vss | NMOS follower, filtered sink, R4 about 1.8 kOhm into Cout about 150 pF |
-| bias | xschem | iref vbp vcg vcn vbn ibo ibb ibr vref vdd vss | reference mirrors, four filtered slice gate lines, current outputs, vref |
+| buffer | xschem | in out ib vdd vss | NMOS follower, filtered sink with 7 pF from vdd to its gate, R4 about 1.8 kOhm into Cout about 150 pF |
+| bias | xschem | iref vbp vcg vcn vbn ibo ibb ibr vref vdd vss | reference mirrors, four filtered slice gate lines, current outputs, vref from the iref pin filtered to vss |
 | woodstack | SPICE | in out iref en0..en7 cf0..cf2 vdd vss | the channel |
 
 The schematics were first typed out from first-cut SPICE netlists by a one-off
@@ -92,10 +94,13 @@ fast_hot is small only at CF = 8 pF, where the on feedback-bank switches leak
 1.2 to 1.7 nA into in and rfb, running in reverse, pulls the baseline 70 mV
 down. The CSA output keeps 0.15 V of MCF headroom at full scale at slow_cold.
 
-vref is set 0.22 V below vdd by rppd from the reference current, so the OTA's
-input pair keeps its headroom at 1.14 V and the first RC node keeps the buffer
+The table and the paragraphs below describe the channel before the
+supply-rejection change, when vref was set 0.22 V below vdd by rppd from the
+reference current. vref is now the iref pin voltage (Supply rejection), and the
+levels have not been tabled again. In the old channel the OTA's
+input pair kept its headroom at 1.14 V and the first RC node keeps the buffer
 in range at full scale with cap_cmim 10% low (row `linearity_lowcap`, 0.139% FS
-at slow_cold). In that case (`levels` at slow_cold with `--at scale=1.2222`) the
+at slow_cold then, 0.194% FS now). In that case (`levels` at slow_cold with `--at scale=1.2222`) the
 CSA output reaches 0.865 V, 68 mV below the fold, so MCF leaves saturation at
 the top of the pulse, rc falls to 0.423 V and out to 0.174 V, and the shaped
 peak stays linear.
