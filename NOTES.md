@@ -938,10 +938,35 @@ Each entry gives the failure, its cause and the fix.
     local runs had used Debian's python3 3.13. scipy is now pinned to 1.17.1,
     which installs on both.
 
+27. The open-input loop kept 38.1 deg at slow_cold with 0.5 pF on in,
+    because the CSA's dominant pole grows with k. Fixed with a compensation
+    unit switched in for each slice after the first (ccomp).
+28. vref followed vdd, and 1 mV of ripple read as 14 400 e-. The first
+    reference tied to vss met the baseline spread but left 244 to 435 e-/mV,
+    because the CSA, the OTA and the buffer each pass vdd on their own. Fixed
+    with one cancellation per path (Supply rejection).
+29. rx in the OTA was first sized for the old R2, so with the new R2 the
+    OTA rested at the rail and linearity at tt read 1.93% FS (review finding
+    F1). Fixed by giving rx the legs of R2, with a pytest case on the ratio.
+30. C1 at 17.5 pF left ENC at 244 e- at fast_hot, 2.3% under its limit
+    (review finding F2). C1 went back to 26.2 pF, which gives 229.1 e- and
+    leaves the gain change at CF = 1 pF at 6.80%.
+31. With C1 halved, the OTA's supply cancellation sized for 52 pF left
+    254.6 e-/mV at slow_cold, k = 1. Fixed by doubling xcpa and xcpb and
+    halving xrpa, since the injected share follows Cgd of xm1 over C1 + C2.
+32. The gain change from k = 1 to 8 at CF = 1 pF stays at 3.1 to 6.8%,
+    because the CSA's open-loop gain falls with k. Not fixed after three
+    attempts (Gain change at every feedback code).
+
 ## Open items
 
 The peaking time at four crossings is listed in `signoff/pending` as out of
-reach. The settling after power-up (up to 90 ms at fs, 1.26 V, -20 C) has no
+reach, with figures from the channel before C1 and the reference changed; the
+pulse bench was not rerun at the crossings on this circuit. The gain change at
+every feedback code (`gain_change_all`) is listed there with three attempts.
+ENC at fast_hot keeps an 8.4% margin, under the 10% that the review asked for
+(finding F2), and the reference current's effect on vref is stated in the
+datasheet, not mended (finding F6). The settling after power-up (up to 90 ms at fs, 1.26 V, -20 C) has no
 limit in the specification. It is measured and stated in the datasheet, not
 mended. Findings M1 and M3 of the review of the repairs stay open
 (doc/design_review.rst).
