@@ -805,8 +805,20 @@ Where the model and the transistors agree and where they do not:
   `linearity` rows (up to 0.45% FS) comes mostly from the shaper and buffer,
   which the model does not cover.
 
+The model's charge gain takes in the chain's discharge of CF. The chain
+carries (I_F - I_0)(1 - exp(-v / U_T)) more than at rest, with I_F its current
+with out 0.3 V above the channel's level and I_0 its current at that level,
+both from the rfb block run at every setting, so a small step decays with
+U_T CF / (I_F - I_0) and a large one as a ramp. The loop compensation adds one
+unit (2.00 pF from `benches/model/ccomp.sp`) to the CSA's load for each slice
+on after the first. The CI run of commit 136f4ff gives the gain change from
+k = 8 to k = 1 with 0.1 pC at tt as 3.29, 1.53, 0.92 and 0.58% at CF = 1, 2, 4
+and 8 pF, against 4.28, 1.91, 0.87 and 0.46% on the transistors. The model
+leaves out the fall of the open-loop gain with k, which is why it reads low at
+the smallest CF (datasheet, Charge gain against k).
+
 From `make model` (`signoff sim signoff/woodstack.toml model` at each corner,
-extracted array) on the final circuit:
+extracted array) on the circuit before the supply, loop and gain changes:
 
 | Corner | Transistor ENC (e-) | Model ENC (e-) | Error (%) | Transistor gain (mV/fC) | Model gain (mV/fC) | Pole (MHz) | Damping |
 |---|---|---|---|---|---|---|---|
@@ -814,7 +826,8 @@ extracted array) on the final circuit:
 | slow_cold | 162.5 | 159.3 | 1.96 | 0.771 | 0.781 | 4.38 | 5.65 |
 | fast_hot | 210.4 | 202.6 | 3.72 | 0.904 | 0.915 | 3.63 | 5.96 |
 
-The CI run gave 2.08% at tt (model_enc row). The model's terms at tt are 65 e-
+The CI run of that circuit gave 2.08% at tt (model_enc row), and the CI run of
+commit 136f4ff 1.49% (model 195.7 against 198.7 e-). The earlier model's terms at tt are 65 e-
 from the chain, 89 and 95 e- from the slices' white and 1/f series noise, 26 e-
 from the shared bias lines and 96 e- past the CSA.
 
