@@ -446,6 +446,31 @@ k = 8 / k = 1:
 | slow_cold | 69.0 / 91.6 | 211 / 237 kHz | 0.59 / 0.76 |
 | fast_hot | 128.0 / 110.2 | 200 / 47 kHz | 1.01 / 0.76 |
 
+### Levels with the new reference
+
+From `signoff sim signoff/woodstack.toml levels ota_levels --corner
+tt,slow_cold,fast_hot --schematic` on commit 136f4ff (3.2 pC at CF = 8 pF,
+k = 8, schematic array), in V, and the saturation margins (VDS minus Vdsat)
+in mV:
+
+| Node or device | tt | slow_cold (1.14 V) | fast_hot |
+|---|---|---|---|
+| vref | 0.688 | 0.739 | 0.630 |
+| in at rest | 0.258 | 0.337 | 0.172 |
+| csa at rest / at full scale | 0.333 / 0.731 | 0.405 / 0.767 | 0.222 / 0.662 |
+| OTA output at rest / lowest | 0.861 / 0.302 | 0.924 / 0.403 | 0.789 / 0.229 |
+| rc at rest / lowest | 0.861 / 0.428 | 0.924 / 0.528 | 0.789 / 0.317 |
+| out at rest / lowest | 0.604 / 0.253 | 0.590 / 0.268 | 0.618 / 0.237 |
+| slice 0 MF at rest / full scale (mV) | 62 / 49 | 53 / 41 | 74 / 61 |
+| slice 0 MCF at full scale (mV) | 82 | 36 | 153 |
+| slice 0 ML at rest (mV) | 178 | 272 | 41 |
+| OTA input pair m1, m2 (mV) | 286, 293 | 192, 194 | 392, 405 |
+| OTA worst device (mV) | 226 (m4) | 66 (mzs) | 109 (m4) |
+
+The OTA's input pair keeps at least 192 mV at 1.14 V, against 10 to 12 mV
+before the change at ss and fs, 1.14 V, 85 C. The crossings of these benches
+were not run on this circuit.
+
 ## Loop compensation for an open input
 
 The CSA's dominant pole grows with the slices that are on, so the loop loses
