@@ -45,9 +45,12 @@ schem: netlist
 	python3 -m woodstack.enc runs/typ/noise.raw
 	python3 -m woodstack.enc runs/typ/noise.raw --peak 1u
 
-# datasheet plots from the typical run and the sweep, needs matplotlib
+# datasheet plots from the typical run and the sweep, needs matplotlib. The
+# supply curve at CF = 8 pF misses the row's limit, which is judged at 1 pF.
 plots: schem sweep
-	signoff sim $(CONFIG) psrr --corner tt --samples 0 --at k=8 --at cf=1,8 -j 2 --out build/psrr_curve
+	signoff sim $(CONFIG) psrr --corner tt --samples 0 --at k=8 --at cf=1,8 -j 2 --out build/psrr_curve || true
+	test -s build/psrr_curve/spec/psrr/tt_cf_1.0_k_8.0/psrr_curve.txt
+	test -s build/psrr_curve/spec/psrr/tt_cf_8.0_k_8.0/psrr_curve.txt
 	python3 doc/plots.py
 
 # every row at every corner, with the fixed-seed mismatch runs, then the
@@ -118,13 +121,17 @@ model: netlist layout
 	done | tee runs/model.log
 
 # every (k, CF) setting on the model at tt, with transistor spot checks of ENC
-# and of the gain change at every CF code on the extracted array beside it
+# and of the gain change at every CF code on the extracted array beside it.
+# The spot checks miss the rows' limits at most settings, so signoff sim exits
+# non-zero; each is checked for its full count of values instead.
 sweep: netlist layout
 	@mkdir -p runs
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model/tt
-	signoff sim $(CONFIG) enc --corner tt --samples 0 --at k=1,4,8 --at cf=1,4,8 -j 3 --out build/sweep
+	signoff sim $(CONFIG) enc --corner tt --samples 0 --at k=1,4,8 --at cf=1,4,8 -j 3 --out build/sweep || true
+	test $$(grep -c '^enc,' build/sweep/spec/values.csv) -eq 9
 	signoff sim $(CONFIG) gain --corner tt --samples 0 --at cf=1,2,3,4,5,6,7,8 --at charge=0.1p -j 3 \
-	    --out build/sweep_gain
+	    --out build/sweep_gain || true
+	test $$(grep -c '^gain_change_all,' build/sweep_gain/spec/values.csv) -eq 8
 	python3 -m woodstack.model sweep build/model/tt/spec/model/tt/model_parameters.json \
 	    --spot build/sweep/spec/values.csv --gain-spot build/sweep_gain/spec/values.csv > doc/sweep.md
 	tail -n 3 doc/sweep.md

@@ -155,17 +155,22 @@ the extracted slice array (`make sweep`). The model gives the ENC, the charge
 gain, the CSA's dominant pole and its damping at all 64 settings in
 [sweep.md](sweep.md).
 
-The spot checks at tt (model against transistors, e- rms):
+The spot checks at tt (model against transistors, e- rms, `make sweep` on
+commit 136f4ff):
 
 | k | CF = 1 pF | CF = 4 pF | CF = 8 pF |
 |---|---|---|---|
-| 1 | 394.6 / 409.3 | 606.2 / 617.8 | 939.2 / 951.0 |
-| 4 | 240.5 / 246.8 | 465.9 / 471.6 | 811.2 / 816.4 |
-| 8 | 176.2 / 180.0 | 427.0 / 432.0 | 782.9 / 786.8 |
+| 1 | 425.4 / 421.6 | 701.5 / 698.4 | 1153.9 / 1145.0 |
+| 4 | 260.2 / 261.8 | 572.8 / 570.1 | 1044.5 / 1034.9 |
+| 8 | 195.7 / 198.7 | 537.5 / 537.6 | 1018.4 / 1011.2 |
 
-The model reads 0.5 to 3.6% low at every spot check. Its worst ENC over the
-64 settings is 939.2 e- at k = 1, CF = 8 pF. The ENC measured from an 84 ms
-shaped-noise record of each setting agrees with the spectral one within 1%.
+The model is within 1.5% of every spot check. Its worst ENC over the 64
+settings is 1153.9 e- at k = 1, CF = 8 pF. At the larger CF codes the noise
+past the CSA dominates, and the smaller C1 (26 pF, against 52 pF before) raised
+ENC at k = 8, CF = 8 pF from 786.8 to 1011.2 e-. The ENC measured from an
+84 ms shaped-noise record of each setting agrees with the spectral one within
+1%. [sweep.md](sweep.md) also gives the gain change at every CF code beside the
+transistors.
 
 ## Output pulse and noise
 
