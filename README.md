@@ -44,7 +44,9 @@ with the slice array simulated from the extraction of its drawn layout and every
 other block as a schematic, as `.ci/run` made it in a clean clone of commit
 136f4ff with an empty `HOME` and Debian's python3 first on the `PATH`, in
 8.3 minutes on 8 cores. The woodstack configuration ends in SIGNOFF OPEN, open
-only on the pending row `gain_change_all`, and slice_array in SIGNOFF PASS. The
+only on the pending row `gain_change_all`, and slice_array in SIGNOFF PASS. A
+run on commit b115428, which adds the datasheet's plots and documents, gave the
+same figures in 6.7 minutes. The
 corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, resistors and
 capacitors wcs) and fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs).
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with the
