@@ -36,7 +36,7 @@ set num_threads=1
 save x vinj#branch
 
 * Run no separate op. Each ac solves its own operating point, which is most of
-* a run's time, and the lowest crossover is near 4 MHz.
+* a run's time, and the lowest crossover is near 3.5 MHz.
 ac dec 40 100k 3g
 let v1 = v(x)
 alter vinj acmag=0

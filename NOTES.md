@@ -514,7 +514,7 @@ CF = 8 pF (deg), before the shaper and reference changes below:
 
 The loop bench breaks the loop with both injections in one deck. It skips the
 separate `op`, because each `ac` solves its own operating point, and it
-sweeps from 100 kHz, since the lowest crossover is near 2 MHz. Each run takes
+sweeps from 100 kHz, since the lowest crossover is near 3.5 MHz (k = 1, fast_hot, CI run). Each run takes
 about 6 s. Any bench takes a detector of your own with `--at cdet=3p`.
 
 ## Gain change at every feedback code
