@@ -19,13 +19,13 @@ xbuffer rc out ibb vdd 0 buffer
 * transient op that leaves the filtered lines unsettled.
 .nodeset v(vbp)={0.668+2.02*(vdd-1.2)} v(vcg)={0.479+1.58*(vdd-1.2)}
 .nodeset v(vcn)={0.723-2.67*(vdd-1.2)} v(vbn)={0.304-0.90*(vdd-1.2)}
-.nodeset v(vref)={0.688-0.90*(vdd-1.2)} v(ibr)={0.377-0.83*(vdd-1.2)}
+.nodeset v(vref)={0.718-1.64*(vdd-1.2)} v(ibr)={0.377-0.83*(vdd-1.2)}
 .nodeset v(ibo)={0.277-1.07*(vdd-1.2)} v(ibb)={0.351-1.07*(vdd-1.2)}
 .nodeset v(in)={0.258-1.37*(vdd-1.2)} v(csa)={0.346-1.30*(vdd-1.2)}
 .nodeset v(xcsa.xrfb.g)={0.428-3.40*(vdd-1.2)}
-.nodeset v(x)={0.861-1.12*(vdd-1.2)} v(rc)={0.861-1.12*(vdd-1.2)}
+.nodeset v(x)={0.898-2.06*(vdd-1.2)} v(rc)={0.898-2.06*(vdd-1.2)}
 .nodeset v(xota.da)={0.857+2.37*(vdd-1.2)} v(xota.fb)={0.862+2.47*(vdd-1.2)}
-.nodeset v(out)={0.604+0.23*(vdd-1.2)}
+.nodeset v(out)={0.637-0.59*(vdd-1.2)}
 
 .control
 set num_threads=1

@@ -47,15 +47,14 @@ T {5 uA} 650 1575 0 0 0.2 0.2 {}
 T {5 uA, one finger of mp0} 1150 1575 0 0 0.2 0.2 {}
 T {shaper reference} 1520 1220 0 0 0.4 0.4 {layer=4}
 T {The bench current flows through rref into mn0, so the iref pin sits
-0.38 V above the mirror gates. vref is that pin voltage filtered to vss.
+0.41 V above the mirror gates. vref is that pin voltage filtered to vss.
 Nothing between vdd and vref carries a signal current, and the VGS of
 mn0 follows the buffer follower's over process and temperature. Its
 noise passes the OTA at a gain near 1.25 below the CR corner, so the line
 is filtered near 180 Hz, below the 1 kHz edge of the noise band.} 1520 1250 0 0 0.25 0.25 {}
-T {38 kOhm of rsil, whose process and temperature
-shifts cancel at the corners, so vref spreads less
-than with rppd and the output rests higher when
-hot} 1720 1455 0 0 0.2 0.2 {}
+T {41 kOhm of rppd, nearly flat over temperature,
+so out rests within 0.57 to 0.71 V at every
+process, supply and temperature crossing} 1720 1455 0 0 0.2 0.2 {}
 T {10 MOhm} 2220 1575 0 0 0.2 0.2 {}
 T {twelve make 88 pF} 3770 1575 0 0 0.2 0.2 {}
 N 0 120 70 120 {lab=vss}
@@ -452,13 +451,13 @@ C {devices/lab_pin.sym} 960 1600 0 0 {name=l68 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 1070 1600 2 0 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 1540 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 1660 0 0 {name=l71 sig_type=std_logic lab=ibr}
-C {sg13g2_pr/rsil.sym} 1600 1480 0 0 {name=rref
-w=0.5u
-l=140u
-model=rsil
+C {sg13g2_pr/rppd.sym} 1600 1480 0 0 {name=rref
+w=2u
+l=316u
+model=rppd
 body=vss
 spiceprefix=X
-b=19
+b=0
 m=1
 }
 C {devices/lab_pin.sym} 1600 1420 0 0 {name=l74 sig_type=std_logic lab=iref}
