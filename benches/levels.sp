@@ -3,7 +3,7 @@
 .include channel.inc
 
 * slice 0 devices, VDS minus Vdsat during the pulse (needs --schematic)
-.save v(in) v(out) v(xdut.csa) v(xdut.xshaper.ota) v(xdut.rc) v(xdut.vref) v(xdut.vbp)
+.save v(in) v(out) v(iref) v(xdut.csa) v(xdut.xshaper.ota) v(xdut.rc) v(xdut.vref) v(xdut.vbp)
 .save v(xdut.xcsa.xarray.xs0.fold) v(xdut.xcsa.xrfb.ols) v(xdut.xbuffer.src)
 .save @n.xdut.xcsa.xarray.xs0.xmi.nsg13_lv_nmos[vsat]
 .save @n.xdut.xcsa.xarray.xs0.xmci.nsg13_lv_nmos[vsat]
@@ -46,6 +46,7 @@ meas tran out_low min v(out) from=1u to=4u
 meas tran fold_rest find v(xdut.xcsa.xarray.xs0.fold) at=0.99u
 meas tran fold_low min v(xdut.xcsa.xarray.xs0.fold) from=1u to=4u
 meas tran vref_rest find v(xdut.vref) at=0.99u
+meas tran iref_rest find v(iref) at=0.99u
 
 * follower VGS at rest and where the first RC node is lowest
 meas tran src_rest find v(xdut.xbuffer.src) at=0.99u
@@ -61,7 +62,7 @@ meas tran mcf_full min @n.xdut.xcsa.xarray.xs0.xmcf.nsg13_lv_pmos[vsat] from=2u 
 meas tran ml_full min @n.xdut.xcsa.xarray.xs0.xml.nsg13_lv_nmos[vsat] from=2u to=4u
 let csa_headroom = fold_low - csa_peak
 let full_worst = min(min(min(mi_full, mci_full), min(mf_full, mcf_full)), ml_full)
-print in_rest csa_rest csa_peak ota_rest ota_low rc_rest rc_low out_rest out_low fold_rest fold_low vref_rest csa_headroom
+print in_rest csa_rest csa_peak ota_rest ota_low rc_rest rc_low out_rest out_low fold_rest fold_low vref_rest iref_rest csa_headroom
 print mi_full mci_full mf_full mcf_full ml_full full_worst
 print vgs_rest vgs_at rc_margin
 
