@@ -102,8 +102,9 @@ are not mended, and misses that stay are listed in ``signoff/pending``.
        jump, so the buffer input can fall below its range. The locked slow_cold
        corner has the capacitors 10% high, so it does not show the case.
      - fails ``linearity`` at a crossing
-     - vref is set 0.22 V below vdd (0.92 V at 1.14 V), and the buffer follower
-       is wide, so its VGS is near 0.26 V. The case is kept as a row.
+     - vref holds out at rest between 0.57 and 0.71 V at every crossing, and
+       the buffer follower is wide, so its VGS is near 0.26 V. The case is kept
+       as a row.
      - Row ``linearity_lowcap``: ``linearity`` at slow_cold with every charge
        raised by 1.1/0.9.
 
@@ -404,7 +405,7 @@ and the change (netlists before and after, with the designers' figures). The
 reviewer ran own decks on those netlists with the extracted slice array, at
 the sign-off corners and six crossings, and checked its loop method on a known
 loop first. The change it saw had C1 at 17.5 pF. The table keeps each finding
-and what was done.
+and what was done. F7 was found later at a crossing that no run had paired.
 
 .. list-table::
    :header-rows: 1
@@ -468,12 +469,18 @@ and what was done.
        iref at 9 uA the row reads 1.18% FS.
      - margin under 10% on ``linearity``; fails at iref 10% low
      - The row keeps its least-squares line with offset, the usual
-       definition. rref is now rsil, which lifts out at fast_hot from 0.574 to
-       0.618 V, and the CI run reads 0.577% FS at fast_hot, k = 8. vref still
+       definition. rref is 41 kOhm of rppd (F7), out rests at 0.604 V at
+       fast_hot, and the CI run reads 0.612% FS there at k = 8. vref still
        moves with iref, so the datasheet states the sensitivity and that the
        rows hold at 10 uA. The rows were not run with iref off its value.
        *open*.
      - ``linearity`` at every corner and crossing.
+   * - F7
+     - Linearity 1.30% FS at ff, 1.26 V, -20 C, bcs passives, k = 8, because
+       the rsil rref put out at 0.475 V.
+     - fails ``linearity``
+     - rref is 41 kOhm of rppd.
+     - Row ``linearity_fast_cold``; ``linearity`` at 30 crossings.
 
 Review of the leakage stage plan
 --------------------------------

@@ -96,11 +96,11 @@ down. The CSA output keeps 0.15 V of MCF headroom at full scale at slow_cold.
 
 The table and the paragraphs below describe the channel before the
 supply-rejection change, when vref was set 0.22 V below vdd by rppd from the
-reference current. vref is now the iref pin voltage (Supply rejection), and the
-levels have not been tabled again. In the old channel the OTA's
+reference current. vref is now the iref pin voltage, and the levels of the
+present channel are in Supply rejection, Levels with the new reference. In the old channel the OTA's
 input pair kept its headroom at 1.14 V and the first RC node keeps the buffer
 in range at full scale with cap_cmim 10% low (row `linearity_lowcap`, 0.139% FS
-at slow_cold then, 0.194% FS now). In that case (`levels` at slow_cold with `--at scale=1.2222`) the
+at slow_cold then, 0.155% FS now). In that case (`levels` at slow_cold with `--at scale=1.2222`) the
 CSA output reaches 0.865 V, 68 mV below the fold, so MCF leaves saturation at
 the top of the pulse, rc falls to 0.423 V and out to 0.174 V, and the shaped
 peak stays linear.
@@ -389,12 +389,10 @@ the buffer each on a supply of its own.
 | OTA | da follows vdd. The Miller current for fb comes out of the first stage, and xm1's gate-drain capacitance injects into the summing node. | xcmd (13 pF, da to vss) lets xm4 supply the Miller current. xcpa, xrpa and xcpb put a matching share of vdd onto inp, high-passed at the summing node's corner. |
 | Buffer | The follower's drain is on vdd (gm/gds about 29). | xcfv (7 pF, vdd to the sink gate) raises the sink current by the follower's change, above the 50 Hz corner of the gate filter. |
 
-rref is now 38 kOhm of rsil instead of rppd. rsil's process and temperature
-shifts cancel at the corners, so vref moves from 0.783 / 0.688 / 0.591 V to
-0.739 / 0.688 / 0.631 V (slow_cold / tt / fast_hot), and out rests at 0.618 V
-instead of 0.574 V at fast_hot. Linearity at fast_hot, k = 8 improves from
-0.822 to 0.676% FS, and slow_cold, which had the margin, moves from 0.110 to
-0.125% FS.
+rref is 41 kOhm of rppd, which drifts by +170 ppm/K and spreads by 10%. The
+VGS of mn0 tracks the buffer follower's, so the output's rest level follows
+rref alone and stays within 0.57 to 0.71 V at every corner and crossing
+(Levels with the new reference).
 
 Response in e-/mV, k = 8 / k = 1, at tt, slow_cold and fast_hot:
 
@@ -448,28 +446,33 @@ k = 8 / k = 1:
 
 ### Levels with the new reference
 
-From `signoff sim signoff/woodstack.toml levels ota_levels --corner
-tt,slow_cold,fast_hot --schematic` on commit 136f4ff (3.2 pC at CF = 8 pF,
-k = 8, schematic array), in V, and the saturation margins (VDS minus Vdsat)
-in mV:
+From `signoff sim crossings/crossings.toml levels ota_levels --schematic` at
+the three sign-off corners and the 30 crossings, on commit 5bd7ca6 (3.2 pC at
+CF = 8 pF, k = 8, schematic array), in V, and the saturation margins (VDS
+minus Vdsat) in mV:
 
 | Node or device | tt | slow_cold (1.14 V) | fast_hot |
 |---|---|---|---|
-| vref | 0.688 | 0.739 | 0.630 |
+| iref pin | 0.719 | 0.816 | 0.618 |
+| vref | 0.718 | 0.815 | 0.618 |
 | in at rest | 0.258 | 0.337 | 0.172 |
 | csa at rest / at full scale | 0.333 / 0.731 | 0.405 / 0.767 | 0.222 / 0.662 |
-| OTA output at rest / lowest | 0.861 / 0.302 | 0.924 / 0.403 | 0.789 / 0.229 |
-| rc at rest / lowest | 0.861 / 0.428 | 0.924 / 0.528 | 0.789 / 0.317 |
-| out at rest / lowest | 0.604 / 0.253 | 0.590 / 0.268 | 0.618 / 0.237 |
+| OTA output at rest / lowest | 0.898 / 0.339 | 1.020 / 0.500 | 0.773 / 0.213 |
+| rc at rest / lowest | 0.898 / 0.465 | 1.020 / 0.625 | 0.773 / 0.301 |
+| out at rest / lowest | 0.637 / 0.285 | 0.675 / 0.353 | 0.604 / 0.223 |
 | slice 0 MF at rest / full scale (mV) | 62 / 49 | 53 / 41 | 74 / 61 |
 | slice 0 MCF at full scale (mV) | 82 | 36 | 153 |
 | slice 0 ML at rest (mV) | 178 | 272 | 41 |
-| OTA input pair m1, m2 (mV) | 286, 293 | 192, 194 | 392, 405 |
-| OTA worst device (mV) | 226 (m4) | 66 (mzs) | 109 (m4) |
+| OTA input pair m1, m2 (mV) | 260, 266 | 124, 124 | 403, 416 |
+| OTA worst device (mV) | 192 (m5) | 27 (m5) | 109 (m4) |
 
-The OTA's input pair keeps at least 192 mV at 1.14 V, against 10 to 12 mV
-before the change at ss and fs, 1.14 V, 85 C. The crossings of these benches
-were not run on this circuit.
+Over the 30 crossings the iref pin sits between 0.618 V (ff, 1.14 V, 85 C,
+bcs) and 0.816 V (slow_cold), and out rests between 0.570 V (ff, 1.14 V,
+-20 C, bcs) and 0.708 V (ss, 1.26 V, 85 C, wcs). At full scale out falls
+lowest, to 0.181 V, at ff, -20 C, bcs, where the buffer's sink keeps its
+current (linearity 0.33% FS). Every OTA device keeps at least 27 mV at rest
+(m5 at slow_cold and at ss_114_cold_rwcs_cbcs) and the input pair at least
+121 mV (ss, 1.14 V, 85 C, wcs).
 
 ## Loop compensation for an open input
 
@@ -586,8 +589,10 @@ to the smaller C1 + C2.
 
 ## Crossings
 
-`make crossings` runs every row at the 25 crossings of crossings/crossings.toml.
-The final circuit was run there for the enc, pulse and shaper_loop benches
+`make crossings` runs every row at the 30 crossings of crossings/crossings.toml.
+The last five, with the passives running with the transistors, were added
+with the rppd reference, and the tables below that name 25 crossings predate
+them. The final circuit was run there for the enc, pulse and shaper_loop benches
 (`signoff sim crossings/crossings.toml enc pulse shaper_loop --corner` with
 the 25 crossings, slice array extracted, other blocks schematic), tabled by
 `crossings/table.py` as the worst value over each row's settings:
@@ -995,6 +1000,19 @@ Each entry gives the failure, its cause and the fix.
 32. The gain change from k = 1 to 8 at CF = 1 pF stays at 3.1 to 6.8%,
     because the CSA's open-loop gain falls with k. Not fixed after three
     attempts (Gain change at every feedback code).
+33. With rref in rsil the shaped peak bent by 1.25 to 1.30% FS at k = 8,
+    CF = 8 pF with fast transistors, bcs passives and -20 C, at either supply.
+    rsil's drift (+3100 ppm/K) and its 14% spread cancel only where the corner
+    pairs bcs with hot, so there the iref pin fell to 0.57 V, out rested at
+    0.475 V and reached 0.093 V at 3.2 pC, and the buffer's sink left
+    saturation. No corner or crossing had paired fast transistors and bcs
+    passives with cold. Fixed with rref as 41 kOhm of rppd (+170 ppm/K, 10%
+    spread). The VGS of mn0 tracks the follower's, so out now follows rref
+    alone. A lower sink degeneration (200 and 100 Ohm, rd scaled with it) was
+    tried as well and gained under 0.04 points at the hot end, where the OTA
+    output runs lowest, so it was left out. The case is row
+    `linearity_fast_cold`, and the crossings gained five corners with the
+    passives running with the transistors.
 
 ## Open items
 

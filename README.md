@@ -21,7 +21,7 @@ feedback capacitance CF is (1 + `cf[2:0]`) pF. All MOS devices are sg13_lv.
  bias: iref -> filtered gate lines of the slices, OTA, buffer and rfb currents, vref
 ```
 
-The output pulse is negative-going from a baseline near 0.66 V. Full scale is
+The output pulse is negative-going from a baseline near 0.64 V. Full scale is
 0.4 V at the CSA output at nominal CF, that is 3.2 pC at 8 pF and 0.4 pC at 1 pF.
 
 ## Pins
@@ -30,7 +30,7 @@ The output pulse is negative-going from a baseline near 0.66 V. Full scale is
 |---|---|---|
 | in | input | detector node, at the VGS of the input devices (0.16 to 0.34 V) |
 | out | output | shaped pulse through R4; the load (10 pF and 1 MOhm to vss) is part of the last pole |
-| iref | input | 10 uA reference current sunk by the channel; the pin sits at the shaper reference, 0.59 to 0.78 V |
+| iref | input | 10 uA reference current sunk by the channel; the pin sits at the shaper reference, 0.62 to 0.82 V over the corners and crossings, so a source from vdd keeps at least 0.32 V |
 | en[7:0] | input | slice enables, 1.2 V CMOS, k = number of ones; keep en0 high and turn on en1 upward, because en1 to en7 also switch the CSA's loop compensation; all low powers the CSA down |
 | cf[2:0] | input | CF = (1 + cf) pF |
 | vdd, vss | supply | 1.14 to 1.26 V, -20 to 85 C |
@@ -40,44 +40,45 @@ The output pulse is negative-going from a baseline near 0.66 V. Full scale is
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/woodstack.toml`
-with the slice array simulated from the extraction of its drawn layout and every
-other block as a schematic, as `.ci/run` made it in a clean clone of commit
-136f4ff with an empty `HOME` and Debian's python3 first on the `PATH`, in
-8.3 minutes on 8 cores. The woodstack configuration ends in SIGNOFF OPEN, open
-only on the pending row `gain_change_all`, and slice_array in SIGNOFF PASS. A
-run on commit b115428, which adds the datasheet's plots and documents, gave the
-same figures in 6.7 minutes. The
-corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -20 C, resistors and
-capacitors wcs) and fast_hot (ff, 1.26 V, 85 C, resistors and capacitors bcs).
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with the
-recorded runs outside CI.
+on commit d0ce159, with the slice array simulated from the extraction of its
+drawn layout and every other block as a schematic. The woodstack configuration
+ends in SIGNOFF OPEN, open only on the pending row `gain_change_all`, and
+slice_array in SIGNOFF PASS. The corners are tt (1.2 V, 27 C), slow_cold (ss,
+1.14 V, -20 C, resistors and capacitors wcs) and fast_hot (ff, 1.26 V, 85 C,
+resistors and capacitors bcs). The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives them with the recorded runs
+outside CI.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| ENC, k = 8, CF = 1 pF (e- rms) | at most 250 | 198.7 | 180.9 | 229.1 | met |
+| ENC, k = 8, CF = 1 pF (e- rms) | at most 250 | 198.9 | 180.8 | 229.1 | met |
 | ENC at k = 1 over k = 8 | at least 1.6 | 2.12 | | | met |
-| CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 92.4 | 91.8 | 90.2 | met (worst k = 8) |
-| Same with a 0.5 or 3 pF detector (deg) | at least 55 | 80.3 | 76.8 | 80.2 | met (worst k = 8, 0.5 pF) |
-| Charge gain change, k = 1 against 8, CF = 8 pF, 0.1 and 1 pC (%) | at most 2 | 0.46 | 0.39 | 1.41 | met (worst 0.1 pC) |
-| Same with 0.1 pC at every CF code (%) | at most 2 | 4.28 | 3.06 | 6.80 | missed at CF = 1 pF, pending |
-| Same at 3.2 pC (%) | at most 2 | 0.006 | 0.20 | 0.37 | met |
-| Same at 3.91 pC with cap_cmim 10% low (%) | at most 2 | | 0.14 | | met |
-| Gain change under mismatch, 30 samples (%) | at most 2 | 0.52 worst | | | met |
-| Shaped peak nonlinearity, CF = 8 pF, k = 1 and 8 (% FS) | at most 1 | 0.186 | 0.162 | 0.577 | met |
-| Same with cap_cmim 10% low (% FS) | at most 1 | | 0.194 | | met |
-| Supply rejection, k = 1 and 8, CF = 1 pF (e- per mV on vdd) | at most 250 | 56.1 | 91.6 | 128.0 | met |
-| Output baseline spread, 30 samples (mV sigma) | at most 2 | 0.72 | | | met |
-| Power, k = 8 (mW) | at most 2.6 | 2.02 | | | met |
-| Peaking time (us) | 0.9 to 1.1 tt, 0.75 to 1.3 | 1.020 | 1.079 | 0.949 | met |
-| Output peak over Q/CF | 0.6 to 1.6 tt, 0.45 to 2.0 | 0.837 | 0.771 | 0.911 | met |
-| Shaper OTA phase margin, k and CF at 1 and 8 (deg) | at least 55 | 79.5 | 88.9 | 67.3 | met (worst k = 1, CF = 1 pF) |
-| Model ENC against transistors, k = 8, CF = 1 pF (%) | at most 15 | 1.49 | | | met (model 195.7 e-) |
-| ENC at tt, stretch (e- rms) | at most 150 | 198.7 | | | missed |
-| ENC mismatch spread, 30 samples, stretch | at most 0.05 | 0.0089 | | | met |
+| CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 92.6 | 92.7 | 90.1 | met (worst k = 8) |
+| Same with a 0.5 or 3 pF detector (deg) | at least 55 | 80.3 | 76.7 | 80.2 | met (worst k = 8, 0.5 pF) |
+| Charge gain change, k = 1 against 8, CF = 8 pF, 0.1 and 1 pC (%) | at most 2 | 0.53 | 0.39 | 1.41 | met |
+| Same with 0.1 pC at every CF code (%) | at most 2 | 4.15 | 3.06 | 6.80 | missed at CF = 1 pF, pending |
+| Same at 3.2 pC (%) | at most 2 | 0.061 | 0.30 | 0.37 | met |
+| Same at 3.91 pC with cap_cmim 10% low (%) | at most 2 | | 0.21 | | met |
+| Gain change under mismatch, 30 samples (%) | at most 2 | 0.62 worst | | | met |
+| Shaped peak nonlinearity, CF = 8 pF, k = 1 and 8 (% FS) | at most 1 | 0.167 | 0.093 | 0.612 | met |
+| Same with cap_cmim 10% low (% FS) | at most 1 | | 0.155 | | met |
+| Same with fast transistors, bcs passives, -20 C, 1.14 and 1.26 V (% FS) | at most 1 | | | 0.331 | met |
+| Supply rejection, k = 1 and 8, CF = 1 pF (e- per mV on vdd) | at most 250 | 51.9 | 76.6 | 126.6 | met |
+| Output baseline spread, 30 samples (mV sigma) | at most 2 | 0.76 | | | met |
+| Power, k = 8 (mW) | at most 2.6 | 2.03 | | | met |
+| Peaking time (us) | 0.9 to 1.1 tt, 0.75 to 1.3 | 1.019 | 1.079 | 0.949 | met |
+| Output peak over Q/CF | 0.6 to 1.6 tt, 0.45 to 2.0 | 0.835 | 0.770 | 0.911 | met |
+| Shaper OTA phase margin, k and CF at 1 and 8 (deg) | at least 55 | 80.3 | 87.9 | 67.0 | met (worst k = 1, CF = 1 pF) |
+| Model ENC against transistors, k = 8, CF = 1 pF (%) | at most 15 | 1.60 | | | met (model 195.7 e-) |
+| ENC at tt, stretch (e- rms) | at most 150 | 198.9 | | | missed |
+| ENC mismatch spread, 30 samples, stretch | at most 0.05 | 0.0090 | | | met |
 
-The rows from the supply-rejection row down to the gain change at every CF
-code, the open-input loop row and the baseline spread are the project's own,
-added after the specification's rows were met. The gain change at CF = 1 pF
+The specification's rows are ENC, its ratio over k, the CSA loop margin, the
+gain change at CF = 8 pF, the nonlinearity, the power and the model's
+agreement, with the two stretch rows. The peaking time, the output peak and
+the shaper OTA margin are the sign-off's rows for the main function and
+stability. The other rows are the project's own, added after the
+specification's rows were met. The gain change at CF = 1 pF
 comes mostly from the CSA's open-loop gain, which falls with k, and is listed
 in `signoff/pending` with three recorded attempts.
 

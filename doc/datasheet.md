@@ -4,7 +4,7 @@ woodstack is a charge-sensitive amplifier channel for silicon detector readout
 on IHP SG13G2 at 1.2 V. The charge of a hit on the detector node is integrated
 on a feedback capacitor CF, shaped by a CR-(RC)^2 filter to a 1 us peaking
 time, and buffered to the output pin, where it appears as a negative-going
-pulse from a baseline near 0.6 V. The gain stage is made of eight identical
+pulse from a baseline near 0.64 V. The gain stage is made of eight identical
 folded-cascode slices in parallel. You set the number of slices that run (k)
 with `en[7:0]` and the feedback capacitance with `cf[2:0]`, and so trade power
 against noise and charge range against gain.
@@ -15,7 +15,7 @@ against noise and charge range against gain.
 |---|---|---|
 | in | input | detector node, at the VGS of the input devices (0.16 to 0.34 V) |
 | out | output | shaped pulse, for a load of 10 pF and 1 MOhm to vss |
-| iref | input | 10 uA reference current sunk by the channel; the pin sits at the shaper reference, 0.59 to 0.78 V |
+| iref | input | 10 uA reference current sunk by the channel; the pin sits at the shaper reference, 0.62 to 0.82 V over the corners and crossings, so a source from vdd keeps at least 0.32 V |
 | en[7:0] | input | slice enables, 1.2 V CMOS, k is the number of ones; keep en0 high and turn on en1 upward, because en1 to en7 also switch the CSA's loop compensation; all low powers the CSA down |
 | cf[2:0] | input | CF = (1 + cf) pF |
 | vdd, vss | supply | 1.2 V nominal |
@@ -39,7 +39,8 @@ and wait for the settling given below.
 Unless a row says otherwise, k = 8 and CF = 1 pF, with a 10 pF detector and
 the output load above. "Extracted" means the slice array simulated from the
 extraction of its drawn layout with the other blocks as schematics. "CI run"
-is `signoff run signoff/woodstack.toml` in `.ci/run` on commit 136f4ff. The
+is `signoff run signoff/woodstack.toml`, the run that `.ci/run` makes, on
+commit d0ce159. The
 minimum and maximum are over tt, slow_cold and fast_hot, and the corner of each
 extreme is given in parentheses. "Datasheet runs" is `make datasheet-runs` on
 commit b942b41, before the changes to the reference, C1 and the compensation,
@@ -49,31 +50,32 @@ at 1.26 V, -20 C, where the feedback chain is weakest.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| ENC | 1 us peaking | 180.9 (slow_cold) | 198.7 | 229.1 (fast_hot) | e- rms | extracted | CI run, enc |
+| ENC | 1 us peaking | 180.8 (slow_cold) | 198.9 | 229.1 (fast_hot) | e- rms | extracted | CI run, enc |
 | ENC, model | 1 us peaking, tt | | 195.7 | | e- rms | model | CI run, model |
-| Model against transistors | tt | | 1.49 | 15 (limit) | % | model | CI run, model |
+| Model against transistors | tt | | 1.60 | 15 (limit) | % | model | CI run, model |
 | ENC at k = 1 over k = 8 | tt | 1.6 (limit) | 2.12 | | | extracted | CI run, enc_scaling |
-| ENC spread under mismatch | 30 samples, tt | | 0.0089 | | sigma/mean | extracted | CI run, enc |
-| CSA loop phase margin | CF = 8 pF, every k | 90.2 (fast_hot, k = 8) | 92.4 | | deg | extracted | CI run, loop |
-| CSA loop phase margin, open input | CF = 8 pF, every k, 0.5 or 3 pF detector | 76.8 (slow_cold, k = 8, 0.5 pF) | 80.3 | | deg | extracted | CI run, loop |
-| Shaper OTA phase margin | k and CF at 1 and 8 | 67.3 (fast_hot) | 79.5 | | deg | schematic shaper | CI run, shaper_loop |
-| Peaking time | | 0.949 (fast_hot) | 1.020 | 1.079 (slow_cold) | us | extracted | CI run, pulse |
-| Output peak over Q/CF | | 0.771 (slow_cold) | 0.837 | 0.911 (fast_hot) | | extracted | CI run, pulse |
+| ENC spread under mismatch | 30 samples, tt | | 0.0090 | | sigma/mean | extracted | CI run, enc |
+| CSA loop phase margin | CF = 8 pF, every k | 90.1 (fast_hot, k = 8) | 92.6 | | deg | extracted | CI run, loop |
+| CSA loop phase margin, open input | CF = 8 pF, every k, 0.5 or 3 pF detector | 76.7 (slow_cold, k = 8, 0.5 pF) | 80.3 | | deg | extracted | CI run, loop |
+| Shaper OTA phase margin | k and CF at 1 and 8 | 67.0 (fast_hot) | 80.3 | | deg | schematic shaper | CI run, shaper_loop |
+| Peaking time | | 0.949 (fast_hot) | 1.019 | 1.079 (slow_cold) | us | extracted | CI run, pulse |
+| Output peak over Q/CF | | 0.770 (slow_cold) | 0.835 | 0.911 (fast_hot) | | extracted | CI run, pulse |
 | Charge gain, model | tt | | 0.843 | | mV/fC | model | CI run, model |
-| Charge gain | tt | | 0.837 | | mV/fC | extracted | CI run, model |
-| Gain change, k = 1 against 8 | 0.1 and 1 pC, CF = 8 pF | 0.30 (slow_cold) | 0.46 | 1.41 (fast_hot) | % | extracted | CI run, gain |
-| Gain change, k = 1 against 8 | 0.1 pC, CF = 1 pF | 3.06 (slow_cold) | 4.28 | 6.80 (fast_hot) | % | extracted | CI run, gain |
-| Gain change, k = 1 against 8 | 3.2 pC, CF = 8 pF | 0.006 (tt) | 0.006 | 0.37 (fast_hot) | % | extracted | CI run, gain_full |
-| Gain change under mismatch | 30 samples, CF = 8 pF, tt | 0.36 | | 0.52 | % | extracted | CI run, gain |
-| Peak nonlinearity | 0 to 3.2 pC, CF = 8 pF, k = 1 and 8 | 0.102 (tt) | 0.186 | 0.577 (fast_hot) | % FS | extracted | CI run, linearity |
-| Peak nonlinearity, cap_cmim 10% low | 0 to 3.91 pC, slow_cold | 0.194 | | 0.194 | % FS | extracted | CI run, linearity |
-| Supply rejection, 1 mV on vdd, 1 kHz to 10 MHz | k = 1 and 8 | 52.0 (tt, k = 8) | 56.1 | 128.0 (fast_hot, k = 8) | e- | extracted | CI run, psrr |
+| Charge gain | tt | | 0.835 | | mV/fC | extracted | CI run, model |
+| Gain change, k = 1 against 8 | 0.1 and 1 pC, CF = 8 pF | 0.30 (slow_cold) | 0.53 | 1.41 (fast_hot) | % | extracted | CI run, gain |
+| Gain change, k = 1 against 8 | 0.1 pC, CF = 1 pF | 3.06 (slow_cold) | 4.15 | 6.80 (fast_hot) | % | extracted | CI run, gain |
+| Gain change, k = 1 against 8 | 3.2 pC, CF = 8 pF | 0.061 (tt) | 0.061 | 0.37 (fast_hot) | % | extracted | CI run, gain_full |
+| Gain change under mismatch | 30 samples, CF = 8 pF, tt | 0.50 | | 0.62 | % | extracted | CI run, gain |
+| Peak nonlinearity | 0 to 3.2 pC, CF = 8 pF, k = 1 and 8 | 0.066 (tt) | 0.167 | 0.612 (fast_hot) | % FS | extracted | CI run, linearity |
+| Peak nonlinearity, cap_cmim 10% low | 0 to 3.91 pC, slow_cold | 0.140 | | 0.155 | % FS | extracted | CI run, linearity |
+| Peak nonlinearity, fast transistors, bcs passives, -20 C | 0 to 3.2 pC, 1.14 and 1.26 V | 0.201 | | 0.331 (1.14 V, k = 8) | % FS | extracted | CI run, linearity |
+| Supply rejection, 1 mV on vdd, 1 kHz to 10 MHz | k = 1 and 8 | 47.0 (tt, k = 1) | 51.9 | 126.6 (fast_hot, k = 8) | e- | extracted | CI run, psrr |
 | Supply rejection at CF = 8 pF | k = 8, tt | | 363 | | e- | extracted | psrr curve below |
-| ENC from 10 nV/rtHz white noise on vdd | k = 1 and 8 | 0.49 (tt) | 0.51 | 1.01 (fast_hot) | e- rms | extracted | psrr run, NOTES.md |
-| Shaper reference vref | | 0.631 (fast_hot) | 0.688 | 0.739 (slow_cold) | V | extracted | psrr runs, NOTES.md |
-| Output baseline | | 0.590 (slow_cold) | 0.604 | 0.618 (fast_hot) | V | extracted | CI run, psrr |
-| Output baseline spread | 30 samples, tt | | 0.72 | 2 (limit) | mV sigma | extracted | CI run, enc |
-| Power | tt | | 2.02 | 2.6 (limit) | mW | extracted | CI run, power |
+| ENC from 10 nV/rtHz white noise on vdd | k = 1 and 8 | 0.52 (tt, k = 1) | 0.56 | 0.99 (fast_hot, k = 8) | e- rms | extracted | CI run, psrr |
+| Shaper reference vref | | 0.618 (fast_hot) | 0.718 | 0.815 (slow_cold) | V | extracted | CI run, psrr |
+| Output baseline | | 0.604 (fast_hot) | 0.637 | 0.675 (slow_cold) | V | extracted | CI run, psrr |
+| Output baseline spread | 30 samples, tt | | 0.76 | 2 (limit) | mV sigma | extracted | CI run, enc |
+| Power | tt | | 2.03 | 2.6 (limit) | mW | extracted | CI run, power |
 | Reset capacity of the feedback chain | CF = 1 pF, CSA level up 0.1 V | 84 (ff, 1.26 V, -20 C) | 138 | 210 (fast_hot) | pA | extracted | datasheet runs, reset |
 | Reset capacity of the feedback chain | CF = 8 pF | 3.08 (slow_cold) | 3.49 | 4.58 (fast_hot) | nA | extracted | datasheet runs, reset |
 | Highest rate, peak within 1% | 0.1 pC, CF = 1 pF | 761 (ff, 1.26 V, -20 C) | 1254 | 2130 (fast_hot) | Hz | extracted | datasheet runs, rate |
@@ -101,19 +103,21 @@ leakage compensation stage is built.
 ![Supply rejection](psrr.png)
 
 The shaper reference vref is the iref pin voltage, the reference current
-through a 38 kOhm rsil resistor into an NMOS diode, filtered to vss. Nothing
+through a 41 kOhm rppd resistor into an NMOS diode, filtered to vss. Nothing
 ties it to vdd, and the channel meets vdd in the CSA, the OTA and the buffer,
 where each path has its own cancellation (NOTES.md, Supply rejection). The
 curve is the output's response to 1 mV on vdd, referred to input charge, at
 tt and k = 8 (`make plots`). At CF = 8 pF the output per electron is eight
 times smaller, so the same output ripple counts eight times as many electrons.
 
-vref spreads by 0.97 mV (sigma, 30 mismatch samples at tt, before rref moved
-from rppd to rsil) and the output baseline by 0.72 mV (CI run). vref moves with
-the reference current by about 44 mV per uA (review run with the rppd rref of
-the same value), so the rows hold at 10 uA. They were not run with iref away
-from 10 uA, and at 9 uA linearity at fast_hot, 1.14 V read 1.18% FS in that
-review run. Keep iref close to 10 uA.
+rppd drifts little with temperature, and the diode's VGS follows the output
+follower's, so the output baseline stays within 0.57 to 0.71 V over the corners
+and crossings (NOTES.md, Levels with the new reference). It spreads by 0.76 mV
+(sigma, 30 mismatch samples, CI run). vref moves with the reference current by
+the 41 mV per uA across rref and the diode's share, so the rows hold at 10 uA.
+They were not run with iref away from 10 uA. A review run with the earlier
+38 kOhm rref read 44 mV per uA, and 1.18% FS of nonlinearity at fast_hot,
+1.14 V with iref at 9 uA. Keep iref close to 10 uA.
 
 ## Charge gain against k
 
@@ -124,14 +128,14 @@ array) and the model at tt beside them:
 
 | CF (pF) | tt (%) | slow_cold (%) | fast_hot (%) | model, tt (%) |
 |---|---|---|---|---|
-| 1 | 4.28 | 3.06 | 6.80 | 3.29 |
-| 2 | 1.91 | 1.19 | 3.40 | 1.53 |
-| 3 | 1.13 | 0.75 | 2.45 | 1.12 |
-| 4 | 0.87 | 0.56 | 2.02 | 0.92 |
-| 5 | 0.71 | 0.46 | 1.77 | 0.79 |
-| 6 | 0.60 | 0.16 | 1.61 | 0.71 |
-| 7 | 0.52 | 0.34 | 1.49 | 0.64 |
-| 8 | 0.46 | 0.30 | 1.41 | 0.58 |
+| 1 | 4.15 | 3.06 | 6.80 | 3.29 |
+| 2 | 1.66 | 1.20 | 3.40 | 1.53 |
+| 3 | 1.04 | 0.75 | 2.45 | 1.12 |
+| 4 | 0.78 | 0.56 | 2.02 | 0.92 |
+| 5 | 0.63 | 0.46 | 1.77 | 0.79 |
+| 6 | 0.54 | 0.16 | 1.61 | 0.71 |
+| 7 | 0.47 | 0.34 | 1.49 | 0.64 |
+| 8 | 0.42 | 0.30 | 1.41 | 0.58 |
 
 The project's row holds this change to 2% and is missed at CF = 1 pF at every
 corner and at 2 to 4 pF at fast_hot. The model takes in the CSA's two poles
