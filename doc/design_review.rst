@@ -58,7 +58,9 @@ are not mended, and misses that stay are listed in ``signoff/pending``.
        power-up settling are to be measured.
      - ``linearity``, and ``rate``, ``recovery`` and ``powerup`` in ``make
        datasheet-runs``. Power-up settling is set by the buffer sink gate's
-       filter (up to 90 ms at fs, 1.26 V, -20 C), not by the chain.
+       filter, not by the chain. It took up to 90 ms at fs, 1.26 V, -20 C in
+       the datasheet runs on commit b942b41 and takes longer on the present
+       circuit.
    * - R6
      - Swings budgeted at nominal CF. With cap_cmim 10% low at slow_cold the
        buffer sink loses current at full scale.

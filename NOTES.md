@@ -973,9 +973,11 @@ Each entry gives the failure, its cause and the fix.
     sweep at zero leakage, where the nodesets hold, on the same step, and the
     whole `make datasheet-runs` gave its figures at every corner (reset
     capacities unchanged at the corners that had them).
-25. After power-up the output needs up to 90 ms at fs, 1.26 V, -20 C, because
-    the buffer sink gate is filtered through pseudo-resistors that are slow
-    when cold. Not mended, stated in the datasheet.
+25. After power-up the output needed up to 90 ms at fs, 1.26 V, -20 C in the
+    datasheet runs on the earlier circuit (commit b942b41), and takes longer
+    on the present one, because the buffer sink gate is filtered through
+    pseudo-resistors that are slow when cold. Not mended, stated in the
+    datasheet, and the runs were not repeated.
 26. CI on commit f8b21b3 stopped at the package install, because
     scipy 1.18.1 needs Python 3.12 and the CI machine's python3 is 3.11. The
     local runs had used Debian's python3 3.13. scipy is now pinned to 1.17.1,
@@ -1020,9 +1022,11 @@ The peaking time at four crossings is listed in `signoff/pending` as out of
 reach, with figures from the channel before C1 and the reference changed; the
 pulse bench was not rerun at the crossings on this circuit. The gain change at
 every feedback code (`gain_change_all`) is listed there with three attempts.
-ENC at fast_hot keeps an 8.4% margin, under the 10% that the review asked for
+ENC at fast_hot keeps an 8.4% margin (output noise from 1 kHz to 1 GHz, the
+`enc` bench's band), under the 10% that the review asked for
 (finding F2), and the reference current's effect on vref is stated in the
-datasheet, not mended (finding F6). The settling after power-up (up to 90 ms at fs, 1.26 V, -20 C) has no
+datasheet, not mended (finding F6). The settling after power-up (up to 90 ms at fs, 1.26 V, -20 C in the
+datasheet runs on commit b942b41, longer on the present circuit) has no
 limit in the specification. It is measured and stated in the datasheet, not
 mended. Findings M1 and M3 of the review of the repairs stay open
 (doc/design_review.rst).

@@ -30,7 +30,7 @@ The output pulse is negative-going from a baseline near 0.64 V. Full scale is
 |---|---|---|
 | in | input | detector node, at the VGS of the input devices (0.16 to 0.34 V) |
 | out | output | shaped pulse through R4; the load (10 pF and 1 MOhm to vss) is part of the last pole |
-| iref | input | 10 uA reference current sunk by the channel; the pin sits at the shaper reference, 0.62 to 0.82 V over the corners and crossings, so a source from vdd keeps at least 0.32 V |
+| iref | input | 10 uA reference current sunk by the channel; the pin sits at the shaper reference, 0.62 to 0.82 V over the corners and crossings (`levels` runs, NOTES.md), so a source from vdd keeps at least 0.32 V |
 | en[7:0] | input | slice enables, 1.2 V CMOS, k = number of ones; keep en0 high and turn on en1 upward, because en1 to en7 also switch the CSA's loop compensation; all low powers the CSA down |
 | cf[2:0] | input | CF = (1 + cf) pF |
 | vdd, vss | supply | 1.14 to 1.26 V, -20 to 85 C |
@@ -51,7 +51,7 @@ outside CI.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| ENC, k = 8, CF = 1 pF (e- rms) | at most 250 | 198.9 | 180.8 | 229.1 | met |
+| ENC, k = 8, CF = 1 pF, noise from 1 kHz to 1 GHz (e- rms) | at most 250 | 198.9 | 180.8 | 229.1 | met |
 | ENC at k = 1 over k = 8 | at least 1.6 | 2.12 | | | met |
 | CSA loop phase margin, CF = 8 pF, k = 1 to 8 (deg) | at least 55 | 92.6 | 92.7 | 90.1 | met (worst k = 8) |
 | Same with a 0.5 or 3 pF detector (deg) | at least 55 | 80.3 | 76.7 | 80.2 | met (worst k = 8, 0.5 pF) |
@@ -145,7 +145,11 @@ With `--peak T`, `woodstack.enc` weighs the input-referred current noise of a
 `.noise` run with an ideal CR-(RC)^2 of equal time constants peaking at T.
 Without it, the file must also hold a transient plot with `v(out)` and the
 injected `charge`, and the ENC is the output noise over the peak per electron,
-which is how the `enc` bench measures it. `woodstack.breakdown` gives each
+which is how the `enc` bench measures it. Both take the band of the raw file,
+which the `enc` bench runs from 1 kHz to 1 GHz. Noise below 1 kHz, which
+reaches out after the CR and rises as 1/f, is left out, so an integral from a
+lower frequency gives more. It moves the baseline slowly, so take each pulse
+height against the baseline just before the pulse. `woodstack.breakdown` gives each
 device's share. Both read ngspice raw files, binary or ASCII, with a reader of
 their own (`woodstack/rawfile.py`): spicelib 1.6.4 reads good files correctly
 but accepts damaged ones silently (a lowered point count, a cut plot, trailing

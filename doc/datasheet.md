@@ -15,7 +15,7 @@ against noise and charge range against gain.
 |---|---|---|
 | in | input | detector node, at the VGS of the input devices (0.16 to 0.34 V) |
 | out | output | shaped pulse, for a load of 10 pF and 1 MOhm to vss |
-| iref | input | 10 uA reference current sunk by the channel; the pin sits at the shaper reference, 0.62 to 0.82 V over the corners and crossings, so a source from vdd keeps at least 0.32 V |
+| iref | input | 10 uA reference current sunk by the channel; the pin sits at the shaper reference, 0.62 to 0.82 V over the corners and crossings (`levels` runs, NOTES.md), so a source from vdd keeps at least 0.32 V |
 | en[7:0] | input | slice enables, 1.2 V CMOS, k is the number of ones; keep en0 high and turn on en1 upward, because en1 to en7 also switch the CSA's loop compensation; all low powers the CSA down |
 | cf[2:0] | input | CF = (1 + cf) pF |
 | vdd, vss | supply | 1.2 V nominal |
@@ -50,10 +50,10 @@ at 1.26 V, -20 C, where the feedback chain is weakest.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| ENC | 1 us peaking | 180.8 (slow_cold) | 198.9 | 229.1 (fast_hot) | e- rms | extracted | CI run, enc |
-| ENC, model | 1 us peaking, tt | | 195.7 | | e- rms | model | CI run, model |
+| ENC | 1 us peaking, 1 kHz to 1 GHz | 180.8 (slow_cold) | 198.9 | 229.1 (fast_hot) | e- rms | extracted | CI run, enc |
+| ENC, model | 1 us peaking, 1 kHz to 1 GHz, tt | | 195.7 | | e- rms | model | CI run, model |
 | Model against transistors | tt | | 1.60 | 15 (limit) | % | model | CI run, model |
-| ENC at k = 1 over k = 8 | tt | 1.6 (limit) | 2.12 | | | extracted | CI run, enc_scaling |
+| ENC at k = 1 over k = 8 | 1 kHz to 1 GHz, tt | 1.6 (limit) | 2.12 | | | extracted | CI run, enc_scaling |
 | ENC spread under mismatch | 30 samples, tt | | 0.0090 | | sigma/mean | extracted | CI run, enc |
 | CSA loop phase margin | CF = 8 pF, every k | 90.1 (fast_hot, k = 8) | 92.6 | | deg | extracted | CI run, loop |
 | CSA loop phase margin, open input | CF = 8 pF, every k, 0.5 or 3 pF detector | 76.7 (slow_cold, k = 8, 0.5 pF) | 80.3 | | deg | extracted | CI run, loop |
@@ -92,6 +92,11 @@ at 1.26 V, -20 C, where the feedback chain is weakest.
 
 Every datasheet-run figure comes from one run of `make datasheet-runs
 JOBS=3` (33 min), in which every bench gave its figures at every corner.
+
+ENC is the output noise from 1 kHz to 1 GHz over the output peak per
+electron. Noise below 1 kHz, which reaches out after the CR and rises as 1/f,
+is left out. It moves the baseline slowly, so take each pulse height against
+the baseline just before the pulse.
 
 The charge gain is the output peak per charge at the pin. Wait for the settling
 after power-up and after any change of `en` or `cf` before you take data. The
@@ -222,6 +227,8 @@ of it, so a drawn channel will be about 0.7 mm2. The OTA's rx (about 0.018 mm2 o
 - The charge gain changes by more than 2% from k = 1 to k = 8 at CF = 1 pF
   (and at 2 to 4 pF at fast_hot). See Charge gain against k.
 - The buffer's sink gate is filtered through pseudo-resistors, which sets the
-  output's settling after power-up (up to 90 ms at fs, 1.26 V, -20 C).
+  output's settling after power-up. The datasheet runs on the earlier circuit
+  (commit b942b41) gave up to 90 ms at fs, 1.26 V, -20 C, and the present
+  circuit takes longer there. Those runs were not repeated on it.
 - The peaking time leaves 0.75 to 1.3 us at some crossings whose resistors and
   capacitors run against the temperature. See NOTES.md, Crossings.
