@@ -198,7 +198,7 @@ netlist (`python3 doc/area.py`, a meandered resistor counted with all its legs),
 
 | Block | cap_cmim (um2) | resistors (um2) | MOS gates (um2) | Total (um2) |
 |---|---|---|---|---|
-| bias | 298900 | 5920 | 241 | 305061 |
+| bias | 298900 | 5152 | 241 | 304293 |
 | fbank | 5304 | 0 | 8 | 5312 |
 | rfb | 0 | 4100 | 420 | 4520 |
 | ccomp | 9326 | 0 | 2 | 9328 |
@@ -206,7 +206,7 @@ netlist (`python3 doc/area.py`, a meandered resistor counted with all its legs),
 | ota | 35332 | 17798 | 10742 | 63872 |
 | shaper_net | 109535 | 4510 | 0 | 114045 |
 | buffer | 134618 | 878 | 1614 | 137109 |
-| all undrawn blocks | | | | 641696 |
+| all undrawn blocks | | | | 640928 |
 
 The MIM capacitors of the bias filters, the shaper and the buffer make up 93%
 of it, so a drawn channel will be about 0.7 mm2. The OTA's rx (about 0.018 mm2 of rsil) and the supply cancellation capacitors are new with the supply-rejection rows.
