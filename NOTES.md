@@ -697,6 +697,54 @@ ss_114_cold_rwcs_cbcs. The case that these rows stand for, a 0.44 V CSA step at
 slow, cold transistors with cap_cmim 10% low, is the plain `linearity` row at
 those crossings, 0.359% and 0.412% FS.
 
+### Linearity at the crossings with the rppd reference
+
+The `linearity` row was run at all 30 crossings on commit d0ce159, one
+`signoff sim crossings/crossings.toml linearity` for each pair of supply and
+temperature, with `--corner` the crossings of that pair and `--at vdd`,
+`--at temp` and `--at scale=1` set to it, so that the rows kept to one corner
+ran as the plain row (`-j 8`, 35 min, slice array extracted, other blocks
+schematic). Every operating point converged. In % FS at CF = 8 pF:
+
+| Corner | k = 1 | k = 8 |
+|---|---|---|
+| ss_114_cold | 0.216 | 0.152 |
+| ss_114_cold_bcs | 0.234 | 0.297 |
+| ss_114_hot | 0.043 | 0.177 |
+| ss_114_hot_bcs | 0.184 | 0.366 |
+| ss_126_cold | 0.143 | 0.153 |
+| ss_126_cold_bcs | 0.165 | 0.267 |
+| ss_126_hot | 0.066 | 0.177 |
+| ss_126_hot_bcs | 0.139 | 0.356 |
+| ff_114_cold | 0.131 | 0.163 |
+| ff_114_cold_wcs | 0.065 | 0.093 |
+| ff_114_hot | 0.160 | 0.316 |
+| ff_114_hot_wcs | 0.036 | 0.174 |
+| ff_126_cold | 0.101 | 0.170 |
+| ff_126_cold_wcs | 0.066 | 0.107 |
+| ff_126_hot | 0.166 | 0.332 |
+| ff_126_hot_wcs | 0.060 | 0.178 |
+| fs_114_cold | 0.121 | 0.182 |
+| fs_114_hot | 0.019 | 0.153 |
+| fs_126_cold | 0.094 | 0.174 |
+| fs_126_hot | 0.041 | 0.222 |
+| sf_114_cold | 0.083 | 0.155 |
+| sf_114_hot | 0.147 | 0.246 |
+| sf_126_cold | 0.076 | 0.156 |
+| sf_126_hot | 0.139 | 0.295 |
+| ss_114_cold_rwcs_cbcs | 0.225 | 0.167 |
+| ff_114_hot_bcs | 0.424 | 0.625 |
+| ff_114_cold_bcs | 0.216 | 0.331 |
+| ff_126_cold_bcs | 0.201 | 0.317 |
+| ss_114_hot_wcs | 0.045 | 0.086 |
+| ss_126_hot_wcs | 0.015 | 0.094 |
+
+The row holds at every crossing. The worst is 0.625% FS with fast transistors,
+bcs passives, 1.14 V and 85 C, where the OTA output runs lowest, and the
+fast, bcs, cold crossings that failed with the rsil reference read 0.317 and
+0.331% FS. The `linearity` column of the table above is of the channel before
+the reference and C1 changed.
+
 ### Supply rejection, gain over k and open input at the crossings
 
 The shortest setting of each new row was run once at the 25 crossings on
