@@ -70,7 +70,7 @@ at 1.26 V, -20 C, where the feedback chain is weakest.
 | Peak nonlinearity, cap_cmim 10% low | 0 to 3.91 pC, slow_cold | 0.140 | | 0.155 | % FS | extracted | CI run, linearity |
 | Peak nonlinearity, fast transistors, bcs passives, -20 C | 0 to 3.2 pC, 1.14 and 1.26 V | 0.201 | | 0.331 (1.14 V, k = 8) | % FS | extracted | CI run, linearity |
 | Supply rejection, 1 mV on vdd, 1 kHz to 10 MHz | k = 1 and 8 | 47.0 (tt, k = 1) | 51.9 | 126.6 (fast_hot, k = 8) | e- | extracted | CI run, psrr |
-| Supply rejection at CF = 8 pF | k = 8, tt | | 363 | | e- | extracted | psrr curve below |
+| Supply rejection at CF = 8 pF | k = 8, tt | | 327 | | e- | extracted | psrr curve below |
 | ENC from 10 nV/rtHz white noise on vdd | k = 1 and 8 | 0.52 (tt, k = 1) | 0.56 | 0.99 (fast_hot, k = 8) | e- rms | extracted | CI run, psrr |
 | Shaper reference vref | | 0.618 (fast_hot) | 0.718 | 0.815 (slow_cold) | V | extracted | CI run, psrr |
 | Output baseline | | 0.604 (fast_hot) | 0.637 | 0.675 (slow_cold) | V | extracted | CI run, psrr |
@@ -138,7 +138,7 @@ array) and the model at tt beside them:
 | 3 | 1.04 | 0.75 | 2.45 | 1.12 |
 | 4 | 0.78 | 0.56 | 2.02 | 0.92 |
 | 5 | 0.63 | 0.46 | 1.77 | 0.79 |
-| 6 | 0.54 | 0.16 | 1.61 | 0.71 |
+| 6 | 0.53 | 0.16 | 1.61 | 0.71 |
 | 7 | 0.47 | 0.34 | 1.49 | 0.64 |
 | 8 | 0.42 | 0.30 | 1.41 | 0.58 |
 
@@ -165,15 +165,15 @@ gain, the CSA's dominant pole and its damping at all 64 settings in
 [sweep.md](sweep.md).
 
 The spot checks at tt (model against transistors, e- rms, `make sweep` on
-commit 136f4ff):
+commit 43c78a7):
 
 | k | CF = 1 pF | CF = 4 pF | CF = 8 pF |
 |---|---|---|---|
-| 1 | 425.4 / 421.6 | 701.5 / 698.4 | 1153.9 / 1145.0 |
-| 4 | 260.2 / 261.8 | 572.8 / 570.1 | 1044.5 / 1034.9 |
-| 8 | 195.7 / 198.7 | 537.5 / 537.6 | 1018.4 / 1011.2 |
+| 1 | 425.4 / 421.5 | 701.5 / 698.4 | 1153.9 / 1145.0 |
+| 4 | 260.1 / 262.0 | 572.8 / 570.4 | 1044.5 / 1035.1 |
+| 8 | 195.7 / 198.9 | 537.5 / 538.1 | 1018.5 / 1011.7 |
 
-The model is within 1.5% of every spot check. Its worst ENC over the 64
+The model is within 1.6% of every spot check. Its worst ENC over the 64
 settings is 1153.9 e- at k = 1, CF = 8 pF. At the larger CF codes the noise
 past the CSA dominates, and the smaller C1 (26 pF, against 52 pF before) raised
 ENC at k = 8, CF = 8 pF from 786.8 to 1011.2 e-. The ENC measured from an
