@@ -745,6 +745,23 @@ fast, bcs, cold crossings that failed with the rsil reference read 0.317 and
 0.331% FS. The `linearity` column of the table above is of the channel before
 the reference and C1 changed.
 
+The reference moves the OTA's operating point, so `psrr` and `shaper_loop`
+were run as well at the five new crossings and at ss_114_cold_rwcs_cbcs, where
+m5 keeps the least margin (`signoff sim crossings/crossings.toml psrr
+shaper_loop --samples 0 -j 8` on commit 70a45e8, worst over k and CF):
+
+| Corner | supply_rejection (e-/mV) | shaper_phase_margin (deg) |
+|---|---|---|
+| ff_114_hot_bcs | 123.7 | 69.5 |
+| ff_114_cold_bcs | 116.8 | 79.4 |
+| ff_126_cold_bcs | 93.5 | 76.4 |
+| ss_114_hot_wcs | 148.6 | 84.2 |
+| ss_126_hot_wcs | 162.5 | 80.4 |
+| ss_114_cold_rwcs_cbcs | 116.4 | 84.2 |
+
+Both rows hold there. The other rows were not rerun at the crossings on this
+circuit.
+
 ### Supply rejection, gain over k and open input at the crossings
 
 The shortest setting of each new row was run once at the 25 crossings on
