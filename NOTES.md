@@ -1069,17 +1069,20 @@ Each entry gives the failure, its cause and the fix.
     attempts (Gain change at every feedback code).
 33. With rref in rsil the shaped peak bent by 1.25 to 1.30% FS at k = 8,
     CF = 8 pF with fast transistors, bcs passives and -20 C, at either supply.
-    rsil's drift (+3100 ppm/K) and its 14% spread cancel only where the corner
-    pairs bcs with hot, so there the iref pin fell to 0.57 V, out rested at
+    rsil's drift (+3100 ppm/K) and its 14% spread cancel only where a corner
+    pairs bcs with hot or wcs with cold, so there the iref pin fell to 0.57 V,
+    out rested at
     0.475 V and reached 0.093 V at 3.2 pC, and the buffer's sink left
     saturation. No corner or crossing had paired fast transistors and bcs
     passives with cold. Fixed with rref as 41 kOhm of rppd (+170 ppm/K, 10%
     spread). The VGS of mn0 tracks the follower's, so out now follows rref
-    alone. A lower sink degeneration (200 and 100 Ohm, rd scaled with it) was
-    tried as well and gained under 0.04 points at the hot end, where the OTA
-    output runs lowest, so it was left out. The case is row
-    `linearity_fast_cold`, and the crossings gained five corners with the
-    passives running with the transistors.
+    alone. A lower sink degeneration (200 Ohm, rd scaled with it) was tried
+    as well on a copy of the schematic cells with rref at 40.5 kOhm, and the
+    `linearity` deck at ff, 1.14 V, 85 C, bcs, k = 8 moved only from 0.652 to
+    0.617% FS, because there the OTA output, not the sink, runs out of room.
+    It was left out. The case is row `linearity_fast_cold`, and the
+    crossings gained five corners with the passives running with the
+    transistors.
 
 ## Open items
 
